@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,58 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - serious
      - ``ctl`` drives FG to its run level while PG is low once VOUT can drive logic, and the pull-up in ``osc`` blocks current from FG to VIN.
      - ``osc_start`` and ``top``.
+   * - W1
+     - In regulation at tt, 0.3 V and 5 uA the stopped oscillator draws 145 to 250 uA between bursts, because NEG decays from -0.12 V to -0.06 V over each 4 to 5 us gap (about 65 uW of 240.7 uW). At 1 uA the gaps reach 15 us. The oscillator bench fired every 500 ns, so its stopped current did not describe regulation.
+     - serious
+     - NEG deep enough for 5 uA at every corner at the end of a 20 us gap, and the stopped current taken there.
+     - Not built yet: ``stop_gap`` and ``osc_stop_current`` in ``signoff/pending``.
+   * - W2
+     - At the clock edge after a burst, BELOW still holds the previous decision until the comparator resolves, so FG rises for 25 to 35 ns, the tank draws about 20 mA, and the return of FG takes 40 to 50 mV off NEG.
+     - serious
+     - A burst starts only on the decision of its own edge.
+     - Not built yet: ``runt_bursts`` in ``signoff/pending``.
+   * - W3
+     - A whole burst costs about 17 V of input energy per net coulomb at tt, while the input-power row allows about 12.8 V.
+     - serious
+     - An input-power budget measured item by item in the top run, with the largest item worked first.
+     - Not built yet: ``power_budget``, ``burst_energy`` and ``input_power`` in ``signoff/pending``.
+   * - W4
+     - Device stress reaches 2.031 V at ss_cold and 1.996 V at tt with a 0.35 V input and 1 uA, across a stage-3 flying capacitor of the pump. The locked corners reach 0.35 V only at ff_hot.
+     - serious
+     - Stress held at every input of the range, with these two cases as rows of the project's own.
+     - Not built yet: ``stress_035`` in ``signoff/pending``.
+   * - W5
+     - The trimmed offset misses at ss_cold (4.10 mV) and ff_hot (7.07 mV), and at tt with another draw of samples (4.73 mV). The offset moves by -4.5 to +2.5 mV between the search supply and the rail at ff_hot.
+     - serious
+     - Mend the trim or the comparator at the cause, with the search kept at the supply where the whole circuit runs it.
+     - ``cmp_trim`` row ``offset_trimmed``, missed and listed in ``signoff/pending``.
+   * - W6
+     - At ff_hot and 0.25 V the free run draws 11.4 mA, VIN sags to 0.225 V behind 2 ohm, and VOUT reaches only 0.70 V at 11.5 us.
+     - serious
+     - Start-up current and amplitude held across the corners at the lowest input, with regulation time and the VOUT band at 0.25 V as rows of the project's own.
+     - Not built yet: ``start_025`` in ``signoff/pending``.
+   * - A1
+     - The floor of the input energy per coulomb is about 8.5 V with an ideal pair and 10.3 V with the first one, so the 12 V budget leaves 10 to 15 %.
+     - serious
+     - The budget states both floors, and the power is measured item by item before the row may be called out of reach.
+     - Not built yet: ``power_budget`` in ``signoff/pending``.
+   * - A2
+     - The 96 uW sum left out the footer gate charge, about 6 pC a burst from VOUT against 1.5 pC of slack.
+     - serious
+     - A budget line of 1.5 pC a burst, with FG raised from VIN first and returned to VSS before NEG.
+     - Not built yet: ``power_budget`` in ``signoff/pending``.
+   * - A3
+     - The largest pump current is at 0.35 V on slow or typical silicon, not at ff_hot, so a larger burst current breaks the ripple there first.
+     - serious
+     - The pump current is capped at every corner and input.
+     - Not built yet: ``stress_035`` in ``signoff/pending``; ``vout_high`` at every corner.
+   * - A4
+     - NEG follows the secondary amplitude, so a NEG pump sized for ff_hot at 0.25 V gives about -1.1 V at 0.35 V on slow silicon and breaks the 1.80 V span.
+     - serious
+     - NEG bounded at both ends, and the stopped current swept against FG at every corner and input.
+     - Not built yet: ``stop_gap`` in ``signoff/pending``.
+   * - A5
+     - Stage 3's flying capacitor sees about (VIN + 2 VOUT)/3 plus the secondary amplitude, 1.99 V at VOUT = 1.60 V with a 0.81 V secondary.
+     - serious
+     - A bounded tank amplitude (secondary about 0.5 to 0.6 V).
+     - Not built yet: ``stress_035`` in ``signoff/pending``.
