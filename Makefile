@@ -6,7 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist check test sim record clean
+.PHONY: all netlist check test sim record crossings clean
+JOBS ?= 1
 
 include rtl/rtl.mk
 
@@ -38,6 +39,11 @@ check: all test
 	done; \
 	echo "check: signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# run each block's shortest bench at the crossings of the ranges
+crossings: all
+	@mkdir -p build/crossings
+	JOBS=$(JOBS) runs/crossings/run.sh
 
 # keep the figures of the last whole signoff run
 record:

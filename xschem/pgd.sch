@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {power-good detector: M1 against a 20 Mohm pull-up, gate fed from a compensated divider} -420 -460 0 0 0.3 0.3 {}
-T {RS+RT+RB about 25 Mohm, 60 nA at 1.5 V: tap at 0.50 of VOUT with PG low, 0.59 with RS shorted} -420 -420 0 0 0.2 0.2 {}
-T {RS L=520u: shorted by P3 once PG is high, 160 to 210 mV of hysteresis} -260 -320 0 0 0.2 0.2 {}
+T {RS+RT+RB about 25 Mohm, 60 nA at 1.5 V: tap at 0.51 of VOUT with PG low, 0.61 with RS shorted} -420 -420 0 0 0.2 0.2 {}
+T {RS L=580u: shorted by P3 once PG is high, 150 to 210 mV of hysteresis at every corner} -260 -320 0 0 0.2 0.2 {}
 T {RT L=1190u} -260 -170 0 0 0.2 0.2 {}
-T {RB L=1700u} -260 -30 0 0 0.2 0.2 {}
-T {CS 27x27 CT 18x18 CB 9x9: about the same RC on every segment, CB a little small so that the tap leads on a 1.1 V/us ramp} 140 -420 0 0 0.2 0.2 {}
+T {RB L=1860u: trips 1.14 to 1.38 V with the resistors and transistors at opposite corners} -260 -30 0 0 0.2 0.2 {}
+T {CS 27x27 CT 18x18 CB 7x7: CB small so that the tap leads on a 1.1 V/us ramp, since M1 adds its gate to it} 140 -420 0 0 0.2 0.2 {}
 T {RP1..RP4 L=650u each, about 19 Mohm: 70 nA in M1 at the trip, split so that X sees little of the body capacitance} 320 -420 0 0 0.2 0.2 {}
 T {W=0.5u L=20u: 70 nA near 0.65 V, where Vgs spreads least over the corners; W=0.42u fails the ss model bin} 540 40 0 0 0.2 0.2 {}
 T {W=0.42u L=0.5u: switch across RS} 540 -300 0 0 0.2 0.2 {}
@@ -18,7 +18,7 @@ T {W=1u L=0.15u: strong side of the output inverter} 740 40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VOUT}
 C {devices/opin.sym} -400 -350 0 0 {name=p2 lab=PG}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -300 0 0 {name=RS L=520 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -300 0 0 {name=RS L=580 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=VOUT}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=t}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l3 lab=VSS}
@@ -26,7 +26,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -160 0 0 {name=RT L=1190 model=res_xhig
 C {devices/lab_pin.sym} 0 -190 0 0 {name=l4 lab=t}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -20 0 0 {name=RB L=1700 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -20 0 0 {name=RB L=1860 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -50 0 0 {name=l7 lab=a}
 C {devices/lab_pin.sym} 0 10 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} -20 -20 0 0 {name=l9 lab=VSS}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 120 -270 0 1 {name=l11 lab=t}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -160 0 0 {name=CT model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -190 0 1 {name=l12 lab=t}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l13 lab=a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -20 0 0 {name=CB model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -20 0 0 {name=CB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l14 lab=a}
 C {devices/lab_pin.sym} 120 10 0 1 {name=l15 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -300 0 0 {name=RP1 L=650 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
