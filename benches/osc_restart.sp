@@ -14,8 +14,11 @@ rpg pg_s pg 10k
 vcal cal_s 0 0
 rcal cal_s cal 10k
 
-* BELOW set around every other clock from 2 us
-vbelow below_s 0 pulse(0 {vreg} 1.95u 2n 2n 200n 500n)
+* BELOW set around every other clock for four bursts from 2 us, then held low for 20 us
+vbelow below_s 0 pwl(0 0 1.95u 0 1.952u {vreg} 2.152u {vreg} 2.154u 0
++ 2.45u 0 2.452u {vreg} 2.652u {vreg} 2.654u 0
++ 2.95u 0 2.952u {vreg} 3.152u {vreg} 3.154u 0
++ 3.45u 0 3.452u {vreg} 3.652u {vreg} 3.654u 0)
 rbelow below_s below 10k
 
 * reservoir held near vreg through 50 ohm, settled before the first burst
@@ -53,7 +56,8 @@ xnbias sn neg vout 0 nbias
 
 .control
 set num_threads=1
-tran 50p 6.5u 0 50p
+* The 0.25 ns step limit lets the stopped interval run coarse, and the tank sets its own step while it swings.
+tran 50p 24.2u 0 0.25n
 write osc_restart.raw
 .endc
 .end

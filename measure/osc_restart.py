@@ -7,12 +7,13 @@ import numpy as np
 
 from measure import rawfile, spicenet, tank, top
 
-FG_THRESHOLD = 0.4
+FG_THRESHOLD = 0.1
 CLOCK_THRESHOLD = 0.75
 PERIOD = 250e-9
 SETTLED_SPAN = 30e-9
 ENVELOPE_WINDOW = 9e-9
-STOP_DELAY = 300e-9
+STOP_GAP = 20e-6
+STOP_SPAN = 1e-6
 MIN_BURSTS = 2
 MIN_LENGTH = 20e-9
 
@@ -29,10 +30,13 @@ def edges(time, values, threshold, rising=True):
 
 
 def integral(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
+    inside = (time > start) & (time < stop)
     if inside.sum() < 2:
         raise MeasureError(f"no samples between {start:.3g} and {stop:.3g} s")
-    return np.trapezoid(values[inside], time[inside])
+    # add the interpolated ends so that coarse steps do not shorten the window
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return np.trapezoid(samples, grid)
 
 
 def mean(time, values, start, stop):
@@ -92,12 +96,17 @@ def measure(plot):
     if net_charge <= 0:
         raise MeasureError("no net charge reached VOUT")
 
-    # stopped figures in the gap before the last burst
-    gap_start, gap_stop = found[-2][2] + STOP_DELAY, found[-1][0] - 20e-9
-    if gap_stop <= gap_start:
-        raise MeasureError("no stopped stretch between the last two bursts")
+    # stopped figures at the end of the longest gap of regulation after the last burst
+    gap_stop = found[-1][2] + STOP_GAP
+    gap_start = gap_stop - STOP_SPAN
+    if time[-1] < gap_stop:
+        raise MeasureError(f"the run ends {(gap_stop - time[-1]) * 1e6:.3g} us before the end of the gap")
+    rises = edges(time, plot["v(fg)"], FG_THRESHOLD)
+    if np.any((rises > found[-1][2]) & (rises < gap_stop)):
+        raise MeasureError("the footer gate rises again inside the gap")
     stop_current = mean(time, -plot["i(vin)"], gap_start, gap_stop)
     negative = mean(time, plot["v(neg)"], gap_start, gap_stop)
+    refreshed = np.interp(found[-1][2] + 50e-9, time, plot["v(neg)"])
 
     last = (time >= found[-1][2] - 2 * SETTLED_SPAN) & (time < found[-1][2])
     crossings, _ = tank.cycles(time[last], drain[last])
@@ -113,6 +122,7 @@ def measure(plot):
         "e_per_c_v": energy / net_charge,
         "i_stop_ua": stop_current * 1e6,
         "neg_v": negative,
+        "neg_refresh_v": refreshed,
         "freq_mhz": frequency / 1e6,
     }
 

@@ -16,6 +16,13 @@ LOGIC_HIGH = 0.85
 BURST_DIFF_V = 0.05
 BURST_GAP_S = 30e-9
 BURSTS_NEEDED = 3
+GATE_THRESHOLD = 0.3
+HALF_BURST = 62.5e-9
+RING_DOWN = 50e-9
+SETTLED_SPAN = 40e-9
+GATE_CURRENT = "@m.{dut}.xctl.xm51.msky130_fd_pr__pfet_01v8[id]"
+PUMP_CURRENTS = ("@m.{dut}.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id]",
+                 "@m.{dut}.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]")
 
 
 class MeasureError(Exception):
@@ -58,6 +65,71 @@ def bursts(time, differential, threshold=BURST_DIFF_V, gap=BURST_GAP_S):
     starts = np.concatenate(([active[0]], active[breaks + 1]))
     ends = np.concatenate((active[breaks], [active[-1]]))
     return list(zip(starts, ends))
+
+
+def gate_pulses(time, gate, threshold=GATE_THRESHOLD):
+    """(rise, fall) of every complete interval where the footer gate is above threshold."""
+    high = gate > threshold
+    rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    falls = np.flatnonzero(~high[1:] & high[:-1]) + 1
+    pulses = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pulses.append((time[rise], time[later[0]]))
+    return pulses
+
+
+def runts(pulses, start, width=HALF_BURST):
+    """Pulses that begin at or after start and last less than width."""
+    return [p for p in pulses if p[0] >= start and p[1] - p[0] < width]
+
+
+def integral(time, values, start, end):
+    keep = (time >= start) & (time <= end)
+    if np.count_nonzero(keep) < 2:
+        return 0.0
+    return float(np.trapezoid(values[keep], time[keep]))
+
+
+def power_budget(time, power, pump, gate_charge, pulses, start, end):
+    """Input power split into steady bursts, burst starts, runts and the stopped tank, and
+    the burst energy shared between the footer gate and the rest of VOUT by the charge each takes."""
+    if end <= start:
+        raise MeasureError("no whole burst period for the power budget")
+    inside = [p for p in pulses if start <= p[0] < end]
+    whole = steady = runt = 0.0
+    for index, (rise, fall) in enumerate(inside):
+        following = inside[index + 1][0] if index + 1 < len(inside) else end
+        stop = min(fall + RING_DOWN, following)
+        energy = integral(time, power, rise, stop)
+        if fall - rise < HALF_BURST:
+            runt += energy
+            continue
+        whole += energy
+        settled = integral(time, power, fall - SETTLED_SPAN, fall) / SETTLED_SPAN
+        steady += settled * (fall - rise)
+    span = end - start
+    total = integral(time, power, start, end)
+    delivered = integral(time, pump, start, end)
+    gate = integral(time, gate_charge, start, end)
+    if delivered <= 0:
+        raise MeasureError("the pump delivered no charge in the budget window")
+    bursts_energy = whole + runt
+    items = {
+        "steady_uw": steady / span,
+        "start_uw": (whole - steady) / span,
+        "runt_uw": runt / span,
+        "stopped_uw": (total - whole - runt) / span,
+        "gate_uw": bursts_energy * gate / delivered / span,
+        "load_uw": bursts_energy * (delivered - gate) / delivered / span,
+    }
+    items = {name: value * 1e6 for name, value in items.items()}
+    items["sum_uw"] = items["steady_uw"] + items["start_uw"] + items["runt_uw"] + items["stopped_uw"]
+    whole_count = sum(1 for rise, fall in inside if fall - rise >= HALF_BURST)
+    items["gate_pc"] = gate / max(whole_count, 1) * 1e12
+    items["e_per_c_v"] = bursts_energy / delivered
+    return items
 
 
 def window_stats(time, signal, start):
@@ -176,6 +248,22 @@ def main(argv=None):
         iin = -rawfile.vector(plot, "i(vteg)")
         power = average_power(time, vin, iin, after[0][0], after[-1][0])
         print(f"pin_avg_uw = {power * 1e6:.3f}")
+
+        # runt bursts: footer gate pulses shorter than half a burst once the loop runs
+        pulses = gate_pulses(time, rawfile.vector(plot, f"v({dut}.fg)"))
+        short = runts(pulses, t_loop)
+        print(f"top: {len(short)} footer gate pulses under {HALF_BURST * 1e9:.1f} ns after {t_loop * 1e6:.3f} us", file=sys.stderr)
+        print(f"runts = {len(short)}")
+
+        # power budget over the same whole burst periods
+        gate_current = -rawfile.vector(plot, GATE_CURRENT.format(dut=dut))
+        pump = sum(rawfile.vector(plot, name.format(dut=dut)) for name in PUMP_CURRENTS)
+        whole = [p for p in pulses if p[0] >= t_loop and p[1] - p[0] >= HALF_BURST]
+        if len(whole) < 2:
+            raise MeasureError("fewer than two whole footer gate pulses for the power budget")
+        budget = power_budget(time, vin * iin, pump, gate_current, pulses, whole[0][0], whole[-1][0])
+        for name, value in budget.items():
+            print(f"pb_{name} = {value:.4g}")
     except MeasureError as error:
         print(f"top: regulation not measured: {error}", file=sys.stderr)
     except rawfile.RawError as error:

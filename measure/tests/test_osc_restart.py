@@ -9,8 +9,8 @@ STEP = 50e-12
 ENABLES = (0.5e-6, 1.5e-6)
 
 
-def plot(growths=(10e-9, 30e-9), frequency=150e6):
-    time = np.arange(0, 2.2e-6, STEP)
+def plot(growths=(10e-9, 30e-9), frequency=150e6, length=22e-6):
+    time = np.concatenate([np.arange(0, 2.2e-6, STEP), np.arange(2.2e-6, length, 10e-9)])
     clock = np.where((time % 250e-9) < 125e-9, 1.5, 0.0)
     gate = np.full_like(time, -0.2)
     amplitude = np.zeros_like(time)
@@ -26,7 +26,7 @@ def plot(growths=(10e-9, 30e-9), frequency=150e6):
         "v(vin)": np.full_like(time, 0.3),
         "v(fg)": gate,
         "v(ckin)": clock,
-        "v(neg)": np.full_like(time, -0.2),
+        "v(neg)": np.where(time < 1.7e-6, -0.3, -0.2),
         "v(vout)": np.full_like(time, 1.5),
         "i(vin)": np.where(running, -10e-3, -2e-6),
         "i(vpump)": np.where(running, -300e-6, 0.0),
@@ -45,6 +45,7 @@ def test_figures_of_a_known_burst_train():
     assert abs(figures["e_per_c_v"] - 10) < 0.3
     assert abs(figures["i_stop_ua"] - 2) < 0.1
     assert abs(figures["neg_v"] + 0.2) < 0.001
+    assert abs(figures["neg_refresh_v"] + 0.3) < 0.001
     assert abs(figures["freq_mhz"] - 150) < 2
 
 
@@ -78,6 +79,29 @@ def test_single_burst_fails():
     print("checking that one burst is not enough")
     data = plot()
     data["v(fg)"][data["time"] > 1e-6] = -0.2
+    with pytest.raises(osc_restart.MeasureError):
+        osc_restart.measure(data)
+
+
+def test_stop_current_at_the_end_of_the_gap():
+    print("checking that the stopped current is the one 20 us after the last burst")
+    data = plot()
+    late = data["time"] > 20.5e-6
+    data["i(vin)"][late & (data["time"] < 21.8e-6)] = -5e-6
+    assert abs(osc_restart.measure(data)["i_stop_ua"] - 5) < 0.1
+
+
+def test_short_gap_fails():
+    print("checking that a run shorter than the gap fails")
+    data = plot(length=15e-6)
+    with pytest.raises(osc_restart.MeasureError):
+        osc_restart.measure(data)
+
+
+def test_burst_inside_the_gap_fails():
+    print("checking that a footer gate pulse inside the gap fails")
+    data = plot()
+    data["v(fg)"][(data["time"] > 10e-6) & (data["time"] < 10.2e-6)] = 1.0
     with pytest.raises(osc_restart.MeasureError):
         osc_restart.measure(data)
 

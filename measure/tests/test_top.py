@@ -133,3 +133,69 @@ def test_loop_start_waits_for_done_and_trip():
 def test_unknown_subcircuit_fails():
     with pytest.raises(spicenet.NetlistError):
         spicenet.kit_devices(NETLIST + "xmissing a b nowhere\n")
+
+
+def burst_train(runt_width=30e-9):
+    """Footer gate, input power and currents of three whole bursts, each followed by a runt."""
+    time = np.arange(0, 3e-6, 0.1e-9)
+    gate = np.full_like(time, -0.3)
+    power = np.full_like(time, 1e-6)
+    pump = np.zeros_like(time)
+    gate_current = np.zeros_like(time)
+    for start in (0.5e-6, 1.5e-6, 2.5e-6):
+        burst = (time >= start) & (time < start + 125e-9)
+        gate[burst] = 0.9
+        power[burst] = 4e-3
+        power[(time >= start) & (time < start + 25e-9)] = 8e-3
+        pump[burst] = 300e-6
+        gate_current[(time >= start) & (time < start + 10e-9)] = 100e-6
+        runt = (time >= start + 250e-9) & (time < start + 250e-9 + runt_width)
+        gate[runt] = 0.7
+        power[runt] = 2e-3
+    return time, gate, power, pump, gate_current
+
+
+def test_gate_pulses_and_runts():
+    print("checking whole bursts and runts are told apart by width")
+    time, gate, *_ = burst_train()
+    pulses = top.gate_pulses(time, gate)
+    assert len(pulses) == 6
+    assert pulses[0][1] - pulses[0][0] == pytest.approx(125e-9, abs=1e-9)
+    assert len(top.runts(pulses, 0.0)) == 3
+    assert len(top.runts(pulses, 1.0e-6)) == 2
+    time, gate, *_ = burst_train(runt_width=70e-9)
+    assert top.runts(top.gate_pulses(time, gate), 0.0) == []
+
+
+def test_gate_pulse_below_threshold_is_ignored():
+    print("checking that a glitch of the footer gate under the threshold is no pulse")
+    time, gate, *_ = burst_train()
+    gate[(time > 2.9e-6) & (time < 2.902e-6)] = 0.11
+    assert len(top.gate_pulses(time, gate)) == 6
+
+
+def test_power_budget_items_add_up():
+    print("checking the power budget of a known burst train")
+    time, gate, power, pump, gate_current = burst_train()
+    pulses = top.gate_pulses(time, gate)
+    budget = top.power_budget(time, power, pump, gate_current, pulses, 0.5e-6, 2.5e-6)
+    span = 2e-6
+    # two whole bursts: 125 ns at 4 mW plus 25 ns at a further 4 mW each
+    assert budget["steady_uw"] == pytest.approx(2 * 125e-9 * 4e-3 / span * 1e6, rel=0.02)
+    assert budget["start_uw"] == pytest.approx(2 * 25e-9 * 4e-3 / span * 1e6, rel=0.05)
+    assert budget["runt_uw"] == pytest.approx(2 * 30e-9 * 2e-3 / span * 1e6, rel=0.05)
+    # 1.49 us stopped at 1 uW, plus about 0.5 uW from the sample edges of the steps
+    assert budget["stopped_uw"] == pytest.approx(1.245, abs=0.25)
+    assert budget["sum_uw"] == pytest.approx(1e6 * np.trapezoid(power[(time >= 0.5e-6) & (time <= 2.5e-6)], time[(time >= 0.5e-6) & (time <= 2.5e-6)]) / span, rel=1e-3)
+    # the gate takes 1 pC of the 37.5 pC that each burst delivers
+    assert budget["gate_pc"] == pytest.approx(1.0, rel=0.06)
+    assert budget["gate_uw"] / (budget["gate_uw"] + budget["load_uw"]) == pytest.approx(1 / 37.5, rel=0.06)
+
+
+def test_power_budget_without_pump_charge_fails():
+    print("checking that a budget with no delivered charge fails")
+    time, gate, power, pump, gate_current = burst_train()
+    with pytest.raises(top.MeasureError):
+        top.power_budget(time, power, pump * 0, gate_current, top.gate_pulses(time, gate), 0.5e-6, 2.5e-6)
+    with pytest.raises(top.MeasureError):
+        top.power_budget(time, power, pump, gate_current, top.gate_pulses(time, gate), 2.5e-6, 0.5e-6)
