@@ -143,9 +143,10 @@ vt4 t4 0 {{logic * t4}}
 vdone done 0 {{logic * done}}
 
 xcal fb inp inn cal vdd 0 calsw
-xcmp inp inn clk t0 t1 t2 t3 t4 done below vdd 0 cmp
-* input of the burst gate in ctl
+xcmp inp inn clk t0 t1 t2 t3 t4 done below fire vdd 0 cmp
+* inputs of the search logic and of the burst gate in ctl
 cbelow below 0 2f
+cfire fire 0 10f
 
 .control
 set num_threads=1

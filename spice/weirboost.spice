@@ -12,13 +12,13 @@ xres vout vss cres
 xneg sn neg vout vss nbias
 
 * burst control
-xctl ckin clk pg cal below neg fg vout vss ctl
+xctl ckin clk pg cal fire neg fg vout vss ctl
 xpgd vout pg vss pgd
 
 * regulation loop
 xdiv vout fb vss vdiv
 xcal fb inp vref cal vout vss calsw
-xcmp inp vref clk t0 t1 t2 t3 t4 done below vout vss cmp
+xcmp inp vref clk t0 t1 t2 t3 t4 done below fire vout vss cmp
 
 * calibration logic
 xsar clk pg below cal done t0 t1 t2 t3 t4 trim_sar_cosim
