@@ -2,7 +2,6 @@ weirboost cold start and regulation
 
 .include $ROOT/spice/xfmr.spice
 .include $ROOT/spice/pump.spice
-.include $ROOT/spice/cmp.spice
 .include $ROOT/spice/trim_sar_cosim.spice
 .include $ROOT/spice/weirboost.spice
 

@@ -113,7 +113,6 @@ echo "figure t{bit} = $bit{bit}"
     return f"""cmp_trim: trim search at {SEARCH_SUPPLY} V, residual offset at {vreg} V
 .include {header}
 .include {netlist}
-.include {root}/spice/cmp.spice
 
 .param vsup={SEARCH_SUPPLY} vdiff=0 cal=1 t0=0 t1=0 t2=0 t3=0 t4=0 done=0
 .param logic=1.7

@@ -97,7 +97,7 @@ def test_check_log_stops_on_simulator_errors():
 def test_deck_contains_both_supplies_and_the_search_order():
     print("checking the written deck")
     deck = cmp_trim.deck_text("header.spice", "cells.spice", "/root", 1.7)
-    assert ".include header.spice" in deck and ".include /root/spice/cmp.spice" in deck
+    assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert f"alterparam vsup = {cmp_trim.SEARCH_SUPPLY}" in deck and "alterparam vsup = 1.7" in deck
     positions = [deck.index(f"alterparam t{bit} = 1\n") for bit in (3, 2, 1, 0)]
     assert positions == sorted(positions)
