@@ -9,7 +9,7 @@ xt2 vin dn sn vss xfmr
 * doubler chain and reservoir
 xpump vin vout sp sn vss pump
 xres vout vss cres
-xneg sn neg vout vss nbias
+xneg sp sn neg vout vss nbias
 
 * burst control
 xctl ckin clk pg cal fire neg fg vout vss ctl

@@ -146,16 +146,16 @@ C {devices/lab_pin.sym} 720 -190 0 1 {name=l99 lab=N4}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l100 lab=NB}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l102 lab=VSS}
-T {Footer driver. Every device of the driver sits between NEG and VH, and VH follows VOUT about 0.6 V lower, so no device sees VOUT against NEG. M51 has a regular threshold, because as an lvt device it leaked 2 uA from VH into NEG at ff_hot; the rest are lvt, because VH - NEG is only about 1 V} -600 -60 0 0 0.2 0.2 {}
+T {Footer driver. Every device of the driver sits between NEG and VH, and VH follows VOUT about 0.6 V lower, so no device sees VOUT against NEG. Every device whose drain sits on NEG while the oscillator is stopped leaks from VH into NEG, and NEG must hold for a 20 us gap, so M31, M45 and M51 are long or regular-threshold devices. The rest are lvt, because VH - NEG is only about 1 V} -600 -60 0 0 0.2 0.2 {}
 T {M26 lvt W=20u L=0.5u nf=4: diode from VOUT to VH, about 0.6 V below VOUT, so VH - NEG stays near 1.4 V at VOUT = 1.7 V} -300 -60 0 0 0.2 0.2 {}
 T {C3 to C7, 5 x 50u x 50u: 25 pF on VH, so that the footer gate charge drops VH by less than 0.2 V before M26 recovers} 700 -60 0 0 0.2 0.2 {}
-T {M27 to M30: RUN into the VSS-to-VH range, W=2u/1u; M31 to M34: level shifter into the NEG-to-VH range. The lvt input PMOS, W=8u L=0.35u, must win over the W=0.42u L=2u pair with only VH of gate drive} -100 160 0 0 0.2 0.2 {}
+T {M27 to M30: RUN into the VSS-to-VH range, W=2u/1u; M31 to M34: level shifter into the NEG-to-VH range. The lvt input PMOS, W=16u L=1u, must win over the W=0.42u L=2u pair with only VH of gate drive; at L=0.35u M31 leaked 1.3 uA into NEG at ff_hot} -100 160 0 0 0.2 0.2 {}
 T {NMOS bodies from M33 on sit on NEG in one deep n-well, and that deep n-well and the PMOS n-wells are tied to VH} -600 180 0 0 0.2 0.2 {}
 T {M35, M36: RPB for the gate of M54, W=2u/2u} -400 240 0 0 0.2 0.2 {}
 T {M37 to M40 W=1u, L=1u, and L=2u on the two devices of the falling RPD path; C2 (7u x 7u) holds X1 against the kick from RP: RPD falls about 10 ns after RP, so that M53 and M54 empty the footer gate into VSS before M52 turns on} -200 600 0 0 0.2 0.2 {}
 T {M41 to M44: RNL = NOR(RP, RPD), W=4u/2u for the gate of M52} 240 240 0 0 0.2 0.2 {}
-T {M45 to M50: PUG = NAND(RP, !RNL), so that M51 turns on only after M52 is off} -400 640 0 0 0.2 0.2 {}
-T {M51 W=120u L=0.15u nf=24: pulls FG to 0.7 V within 6 ns at tt; W=40u L=0.35u took 40 ns and cost 35 ns of restart time} 760 260 0 0 0.2 0.2 {}
+T {M45 to M50: PUG = NAND(RP, !RNL), so that M51 turns on only after M52 is off. M45 is L=1u (0.4 uA into NEG at L=0.35u, ff_hot), M49 and M50 W=16u for the larger gate of M51} -400 640 0 0 0.2 0.2 {}
+T {M51 W=480u L=0.2u nf=48: regular threshold and L=0.2u leak 30 pA/um at ff_hot against 10 nA/um at L=0.15u, and W=480u still lifts FG at ss_cold with VH near 0.8 V; W=200u L=0.25u never turned on there} 760 260 0 0 0.2 0.2 {}
 T {M52 W=20u nf=4: takes FG from VSS to NEG once M53 is off} 760 420 0 0 0.2 0.2 {}
 T {M53 W=40u L=0.5u, M54 W=20u: dump the footer gate charge into VSS first, so that NEG takes only the part below VSS. L=0.5u because M53 leaks from VSS into NEG while stopped} 760 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 0 0 0 {name=M26 W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l129 lab=RCB}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l130 lab=RC}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M31 W=8 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M31 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l133 lab=VH}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l134 lab=RC}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l135 lab=RP}
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 520 490 0 1 {name=l187 lab=RNL}
 C {devices/lab_pin.sym} 480 520 0 0 {name=l188 lab=RPD}
 C {devices/lab_pin.sym} 520 550 0 1 {name=l189 lab=NEG}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l190 lab=NEG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 700 0 0 {name=M45 W=2 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 700 0 0 {name=M45 W=2 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 670 0 1 {name=l191 lab=VH}
 C {devices/lab_pin.sym} -320 700 0 0 {name=l192 lab=RNL}
 C {devices/lab_pin.sym} -280 730 0 1 {name=l193 lab=RNLB}
@@ -291,17 +291,17 @@ C {devices/lab_pin.sym} 120 670 0 1 {name=l203 lab=VH}
 C {devices/lab_pin.sym} 80 700 0 0 {name=l204 lab=RNLB}
 C {devices/lab_pin.sym} 120 730 0 1 {name=l205 lab=PUG}
 C {devices/lab_pin.sym} 120 700 0 1 {name=l206 lab=VH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 800 0 0 {name=M49 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 800 0 0 {name=M49 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 770 0 1 {name=l207 lab=PUG}
 C {devices/lab_pin.sym} -120 800 0 0 {name=l208 lab=RP}
 C {devices/lab_pin.sym} -80 830 0 1 {name=l209 lab=NA1}
 C {devices/lab_pin.sym} -80 800 0 1 {name=l210 lab=NEG}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 900 0 0 {name=M50 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 900 0 0 {name=M50 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 870 0 1 {name=l211 lab=NA1}
 C {devices/lab_pin.sym} -120 900 0 0 {name=l212 lab=RNLB}
 C {devices/lab_pin.sym} -80 930 0 1 {name=l213 lab=NEG}
 C {devices/lab_pin.sym} -80 900 0 1 {name=l214 lab=NEG}
-C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M51 W=120 L=0.15 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M51 W=480 L=0.2 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l215 lab=VH}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l216 lab=PUG}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l217 lab=FG}
