@@ -19,11 +19,21 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Run 9, footer W = 1200 um with the fast pull-up: 512 uA, NEG -0.06 V; at tt 5.7 uA with NEG -0.17 V, worse than W = 2400 um.
 - Run 10, as run 8 with the NB capacitor: 334 uA, NEG -0.119 V.
 
+- Run 11, `osc_restart` now ends on a 20 us gap after the last burst, first circuit: 253 uA at tt, NEG from -0.23 V to -0.06 V (`signoff sim build/scratch/repro.toml gap --corner tt --at vdd=0.3`).
+- Run 12, native clamp M3 of nbias removed: 0.22 uA at tt with NEG held at -0.28 V, but 7.7 mA at ff_hot, where NEG rose to +0.09 V over the gap.
+- Run 13, M31 and M45 of ctl at L=1u and M51 at W=480u L=0.2u, which cuts the load on NEG at ff_hot from 2.4 uA to 27 nA: NEG holds at ff_hot but only reaches -0.21 V, so 40 uA.
+- Run 14, nbias clamp PMOS as a native diode: worse everywhere (-0.23 V at tt), because the flying node forward-biased its substrate junction.
+- Run 15, cross-coupled nbias with 1 pF flying capacitors and 16 um2 of junction clamp: -4.4 uA at ff_hot (current returned through the doubler), NEG -0.39 V at the end of the gap; 1.0 V per coulomb more burst energy at tt.
+- Run 16, flying capacitors 0.5 pF: -4.2 uA at ff_hot with NEG -0.364 V, -0.04 uA at tt with NEG -0.506 V, 0.00 uA at ss_cold (`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`). The budget is met at every corner.
+
 ## Input energy per net coulomb at tt, 12 V target
 
 - Run 0, first cut: 17.6 V.
 - Run 1, driver in the NEG-to-VH range (footer gate span VH - NEG instead of VOUT - 0.6 V - NEG): 16.5 V.
 - Run 10, fast pull-up, so that each burst runs its full length: 16.0 V.
+
+- Run 16, cross-coupled nbias with 0.5 pF flying capacitors: 17.5 V.
+- Run 17, footer gate taken from VSS to VIN through a PMOS from VIN before M51 tops it up from VH: 16.8 V, with 5.8 pC a burst period from VOUT into ctl against 7.4 pC.
 
 ## Oscillation frequency at ff_hot, 120 to 160 MHz target
 
@@ -33,6 +43,9 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 ## Input power at 0.3 V with a 5 uA load, tt, at most 100 uW (the specification's row)
 
 - First whole-circuit figure, no change made for it yet: 240.7 uW (`signoff sim signoff/weirboost.toml top --corner tt`, schematic). VOUT droops at about 25 mV/us between burst groups, so about 7.8 uA leaves VOUT, and the input spends about 31 V per coulomb delivered, twice what osc_restart gives with VOUT held.
+
+- After the runt burst fix (bursts start on FIRE), no other change: 145.6 uW, of which 14.3 uW is the stopped tank and 20.7 uW pays for the footer gate charge (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/m0_tt`, schematic, budget from `measure/top.py`).
+- NEG held over the gaps (runs 12 to 16 above): 137.7 uW. The stopped tank now takes -0.06 uW, but the deeper NEG raises the footer gate charge to 9.9 pC a burst (30.4 uW), and the cold start took 7.1 us instead of 4.9 us (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/n1_tt`).
 
 ## Comparator offset after trim, at most 4 mV (the specification's row)
 
