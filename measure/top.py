@@ -19,6 +19,7 @@ BURSTS_NEEDED = 3
 GATE_THRESHOLD = 0.3
 HALF_BURST = 62.5e-9
 RING_DOWN = 50e-9
+PRE_ROLL = 20e-9
 SETTLED_SPAN = 40e-9
 GATE_CURRENT = "i(@m.{dut}.xctl.xm51.msky130_fd_pr__pfet_01v8[id])"
 PUMP_CURRENTS = ("i(@m.{dut}.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id])",
@@ -97,12 +98,13 @@ def power_budget(time, power, pump, gate_charge, pulses, start, end):
     the burst energy shared between the footer gate and the rest of VOUT by the charge each takes."""
     if end <= start:
         raise MeasureError("no whole burst period for the power budget")
-    inside = [p for p in pulses if start <= p[0] < end]
+    # The footer gate leaves NEG before it crosses the threshold, so each burst starts PRE_ROLL earlier.
+    inside = [p for p in pulses if start <= p[0] - PRE_ROLL < end]
     whole = steady = runt = 0.0
     for index, (rise, fall) in enumerate(inside):
-        following = inside[index + 1][0] if index + 1 < len(inside) else end
+        following = inside[index + 1][0] - PRE_ROLL if index + 1 < len(inside) else end
         stop = min(fall + RING_DOWN, following)
-        energy = integral(time, power, rise, stop)
+        energy = integral(time, power, rise - PRE_ROLL, stop)
         if fall - rise < HALF_BURST:
             runt += energy
             continue
@@ -261,7 +263,7 @@ def main(argv=None):
         whole = [p for p in pulses if p[0] >= t_loop and p[1] - p[0] >= HALF_BURST]
         if len(whole) < 2:
             raise MeasureError("fewer than two whole footer gate pulses for the power budget")
-        budget = power_budget(time, vin * iin, pump, gate_current, pulses, whole[0][0], whole[-1][0])
+        budget = power_budget(time, vin * iin, pump, gate_current, pulses, whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL)
         for name, value in budget.items():
             print(f"pb_{name} = {value:.4g}")
     except MeasureError as error:

@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 720 -160 0 1 {name=l102 lab=VSS}
 T {Footer driver. Every device of the driver sits between NEG and VH, and VH follows VOUT about 0.6 V lower, so no device sees VOUT against NEG. Every device whose drain sits on NEG while the oscillator is stopped leaks from VH into NEG, and NEG must hold for a 20 us gap, so M31, M45 and M51 are long or regular-threshold devices. The rest are lvt, because VH - NEG is only about 1 V} -600 -60 0 0 0.2 0.2 {}
 T {M26 lvt W=20u L=0.5u nf=4: diode from VOUT to VH, about 0.6 V below VOUT, so VH - NEG stays near 1.4 V at VOUT = 1.7 V} -300 -60 0 0 0.2 0.2 {}
 T {C3 to C7, 5 x 50u x 50u: 25 pF on VH, so that the footer gate charge drops VH by less than 0.2 V before M26 recovers} 700 -60 0 0 0.2 0.2 {}
-T {M27 to M30: RUN into the VSS-to-VH range, W=2u/1u; M31 to M34: level shifter into the NEG-to-VH range. The lvt input PMOS, W=16u L=1u, must win over the W=0.42u L=2u pair with only VH of gate drive; at L=0.35u M31 leaked 1.3 uA into NEG at ff_hot} -100 160 0 0 0.2 0.2 {}
+T {M27 to M30: RUN into the VSS-to-VH range, W=2u/1u; M31 to M34: level shifter into the NEG-to-VH range. The lvt input PMOS M31, W=32u L=1u, must win over M33 (W=0.42u L=4u) with only VH of gate drive, also during the free run, when VH is a few hundred millivolts and NEG is already deep; at L=0.35u M31 leaked 1.3 uA into NEG at ff_hot, and with M33 at L=2u the shifter held FG towards NEG during the free run} -100 160 0 0 0.2 0.2 {}
 T {NMOS bodies from M33 on sit on NEG in one deep n-well, and that deep n-well and the PMOS n-wells are tied to VH} -600 180 0 0 0.2 0.2 {}
 T {M35, M36: RPB for the gate of M54, W=2u/2u} -400 240 0 0 0.2 0.2 {}
 T {M37 to M40 W=1u, L=1u, and L=2u on the two devices of the falling RPD path; C2 (7u x 7u) holds X1 against the kick from RP: RPD falls about 10 ns after RP, so that M53 and M54 empty the footer gate into VSS before M52 turns on} -200 600 0 0 0.2 0.2 {}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l129 lab=RCB}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l130 lab=RC}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M31 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M31 W=32 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l133 lab=VH}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l134 lab=RC}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l135 lab=RP}
@@ -208,12 +208,12 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l137 lab=VH}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l138 lab=RCB}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l139 lab=RPN}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l140 lab=VH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M33 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M33 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l141 lab=RP}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l142 lab=RPN}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l143 lab=NEG}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l144 lab=NEG}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M34 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=M34 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l145 lab=RPN}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l146 lab=RP}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l147 lab=NEG}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} -80 800 0 1 {name=l210 lab=NEG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 900 0 0 {name=M50 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 870 0 1 {name=l211 lab=NA1}
 C {devices/lab_pin.sym} -120 900 0 0 {name=l212 lab=RNLB}
-C {devices/lab_pin.sym} -80 930 0 1 {name=l213 lab=NEG}
+C {devices/lab_pin.sym} -80 930 0 1 {name=l213 lab=NA2}
 C {devices/lab_pin.sym} -80 900 0 1 {name=l214 lab=NEG}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M51 W=480 L=0.2 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l215 lab=VH}
@@ -334,3 +334,62 @@ C {devices/lab_pin.sym} 660 -300 0 0 {name=l236 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -330 0 0 {name=C11 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -360 0 0 {name=l237 lab=NB}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l238 lab=VSS}
+C {devices/iopin.sym} -600 -430 0 0 {name=p10 lab=VIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 700 0 0 {name=M55 W=4 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 730 0 1 {name=l901 lab=PUG}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l902 lab=VH}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l903 lab=RPD}
+C {devices/lab_pin.sym} 1120 700 0 1 {name=l904 lab=VH}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 900 0 0 {name=M56 W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 870 0 1 {name=l905 lab=NA2}
+C {devices/lab_pin.sym} 1120 930 0 1 {name=l906 lab=NEG}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l907 lab=RPD}
+C {devices/lab_pin.sym} 1120 900 0 1 {name=l908 lab=NEG}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 700 0 0 {name=M57 W=2 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l909 lab=RPDB}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l910 lab=VH}
+C {devices/lab_pin.sym} 1280 700 0 0 {name=l911 lab=RPD}
+C {devices/lab_pin.sym} 1320 700 0 1 {name=l912 lab=VH}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 800 0 0 {name=M58 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l913 lab=RPDB}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l914 lab=NEG}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l915 lab=RPD}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l916 lab=NEG}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 700 0 0 {name=M59 W=4 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 730 0 1 {name=l917 lab=VPCB}
+C {devices/lab_pin.sym} 1520 670 0 1 {name=l918 lab=VH}
+C {devices/lab_pin.sym} 1480 700 0 0 {name=l919 lab=RP}
+C {devices/lab_pin.sym} 1520 700 0 1 {name=l920 lab=VH}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 700 0 0 {name=M60 W=8 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 730 0 1 {name=l921 lab=VPCB}
+C {devices/lab_pin.sym} 1720 670 0 1 {name=l922 lab=VH}
+C {devices/lab_pin.sym} 1680 700 0 0 {name=l923 lab=RPDB}
+C {devices/lab_pin.sym} 1720 700 0 1 {name=l924 lab=VH}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=M61 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l925 lab=VPCB}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l926 lab=NV1}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l927 lab=RP}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l928 lab=NEG}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=M62 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=l929 lab=NV1}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l930 lab=NEG}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l931 lab=RPDB}
+C {devices/lab_pin.sym} 1520 900 0 1 {name=l932 lab=NEG}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 300 0 0 {name=M63 W=300 L=0.35 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 330 0 1 {name=l933 lab=FG}
+C {devices/lab_pin.sym} 1920 270 0 1 {name=l934 lab=VIN}
+C {devices/lab_pin.sym} 1880 300 0 0 {name=l935 lab=VPCB}
+C {devices/lab_pin.sym} 1920 300 0 1 {name=l936 lab=VH}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1050 0 0 {name=C12 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1020 0 0 {name=l937 lab=NA1}
+C {devices/lab_pin.sym} 1100 1080 0 0 {name=l938 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C13 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1020 0 0 {name=l939 lab=NA2}
+C {devices/lab_pin.sym} 1200 1080 0 0 {name=l940 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1050 0 0 {name=C14 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1020 0 0 {name=l941 lab=NV1}
+C {devices/lab_pin.sym} 1300 1080 0 0 {name=l942 lab=VSS}
+T {M55, M56: PUG = NAND(RP, RPD, !RNL). RPD rises 4 to 8 ns after RP, so M51 waits for M63} 1100 600 0 0 0.2 0.2 {}
+T {M57 to M62: VPCB = NAND(RP, !RPD), low for the 4 to 8 ns between RP and RPD at the start of a burst} 1300 560 0 0 0.2 0.2 {}
+T {M63 W=300u nf=60: takes the footer gate from NEG to VIN from the input before M51 tops it up from VH, so VOUT pays only for the part above VIN (5.8 pC against 7.4 pC a burst at tt). Its n-well is on VH, because on VIN the drain junction would conduct from FG into VIN for the whole burst} 1900 160 0 0 0.2 0.2 {}
+T {C12 to C14, 6u x 6u: the inner nodes of the new stacks were kicked to -0.97 V at the PG edge} 1100 1120 0 0 0.2 0.2 {}

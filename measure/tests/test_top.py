@@ -178,15 +178,16 @@ def test_power_budget_items_add_up():
     print("checking the power budget of a known burst train")
     time, gate, power, pump, gate_current = burst_train()
     pulses = top.gate_pulses(time, gate)
-    budget = top.power_budget(time, power, pump, gate_current, pulses, 0.5e-6, 2.5e-6)
+    budget = top.power_budget(time, power, pump, gate_current, pulses, 0.5e-6 - top.PRE_ROLL, 2.5e-6 - top.PRE_ROLL)
     span = 2e-6
     # two whole bursts: 125 ns at 4 mW plus 25 ns at a further 4 mW each
     assert budget["steady_uw"] == pytest.approx(2 * 125e-9 * 4e-3 / span * 1e6, rel=0.02)
     assert budget["start_uw"] == pytest.approx(2 * 25e-9 * 4e-3 / span * 1e6, rel=0.05)
     assert budget["runt_uw"] == pytest.approx(2 * 30e-9 * 2e-3 / span * 1e6, rel=0.05)
-    # 1.49 us stopped at 1 uW, plus about 0.5 uW from the sample edges of the steps
-    assert budget["stopped_uw"] == pytest.approx(1.245, abs=0.25)
-    assert budget["sum_uw"] == pytest.approx(1e6 * np.trapezoid(power[(time >= 0.5e-6) & (time <= 2.5e-6)], time[(time >= 0.5e-6) & (time <= 2.5e-6)]) / span, rel=1e-3)
+    # 1.41 us stopped at 1 uW: each pulse takes 20 ns before it and 50 ns after it
+    assert budget["stopped_uw"] == pytest.approx(0.705, abs=0.05)
+    window = (time >= 0.5e-6 - top.PRE_ROLL) & (time <= 2.5e-6 - top.PRE_ROLL)
+    assert budget["sum_uw"] == pytest.approx(1e6 * np.trapezoid(power[window], time[window]) / span, rel=1e-3)
     # the gate takes 1 pC of the 37.5 pC that each burst delivers
     assert budget["gate_pc"] == pytest.approx(1.0, rel=0.06)
     assert budget["gate_uw"] / (budget["gate_uw"] + budget["load_uw"]) == pytest.approx(1 / 37.5, rel=0.06)
