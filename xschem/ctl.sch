@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l102 lab=VSS}
 T {Footer driver. Every device of the driver sits between NEG and VH, and VH follows VOUT about 0.6 V lower, so no device sees VOUT against NEG. Every device whose drain sits on NEG while the oscillator is stopped leaks from VH into NEG, and NEG must hold for a 20 us gap, so M31, M45 and M51 are long or regular-threshold devices. The rest are lvt, because VH - NEG is only about 1 V} -600 -60 0 0 0.2 0.2 {}
 T {M26 lvt W=20u L=0.5u nf=4: diode from VOUT to VH, about 0.6 V below VOUT, so VH - NEG stays near 1.4 V at VOUT = 1.7 V} -300 -60 0 0 0.2 0.2 {}
-T {C3 to C7, 5 x 50u x 50u: 25 pF on VH, so that the footer gate charge drops VH by less than 0.2 V before M26 recovers} 700 -60 0 0 0.2 0.2 {}
+T {C3 to C7 and C15 to C19, 10 x 50u x 50u: 50 pF on VH. With 25 pF the footer gate charge dropped VH by 0.2 V, and RP, left above the sagging VH, saw 1.93 V against NEG in the stalled-clock run} 700 -60 0 0 0.2 0.2 {}
 T {M27 to M30: RUN into the VSS-to-VH range, W=2u/1u; M31 to M34: level shifter into the NEG-to-VH range. The lvt input PMOS M31, W=32u L=1u, must win over M33 (W=0.42u L=4u) with only VH of gate drive, also during the free run, when VH is a few hundred millivolts and NEG is already deep; at L=0.35u M31 leaked 1.3 uA into NEG at ff_hot, and with M33 at L=2u the shifter held FG towards NEG during the free run} -100 160 0 0 0.2 0.2 {}
 T {NMOS bodies from M33 on sit on NEG in one deep n-well, and that deep n-well and the PMOS n-wells are tied to VH} -600 180 0 0 0.2 0.2 {}
 T {M35, M36: RPB for the gate of M54, W=2u/2u} -400 240 0 0 0.2 0.2 {}
@@ -393,3 +393,18 @@ T {M55, M56: PUG = NAND(RP, RPD, !RNL). RPD rises 4 to 8 ns after RP, so M51 wai
 T {M57 to M62: VPCB = NAND(RP, !RPD), low for the 4 to 8 ns between RP and RPD at the start of a burst} 1300 560 0 0 0.2 0.2 {}
 T {M63 W=300u nf=60: takes the footer gate from NEG to VIN from the input before M51 tops it up from VH, so VOUT pays only for the part above VIN (5.8 pC against 7.4 pC a burst at tt). Its n-well is on VH, because on VIN the drain junction would conduct from FG into VIN for the whole burst} 1900 160 0 0 0.2 0.2 {}
 T {C12 to C14, 6u x 6u: the inner nodes of the new stacks were kicked to -0.97 V at the PG edge} 1100 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1300 0 0 {name=C15 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1270 0 0 {name=l943 lab=VH}
+C {devices/lab_pin.sym} 2300 1330 0 0 {name=l944 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 1300 0 0 {name=C16 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 1270 0 0 {name=l945 lab=VH}
+C {devices/lab_pin.sym} 2380 1330 0 0 {name=l946 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 1300 0 0 {name=C17 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2460 1270 0 0 {name=l947 lab=VH}
+C {devices/lab_pin.sym} 2460 1330 0 0 {name=l948 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1300 0 0 {name=C18 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 1270 0 0 {name=l949 lab=VH}
+C {devices/lab_pin.sym} 2540 1330 0 0 {name=l950 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 1300 0 0 {name=C19 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1270 0 0 {name=l951 lab=VH}
+C {devices/lab_pin.sym} 2620 1330 0 0 {name=l952 lab=VSS}

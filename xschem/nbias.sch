@@ -8,7 +8,7 @@ T {Negative bias pump} -400 -560 0 0 0.4 0.4 {}
 T {C1, C2 16u x 16u, 0.5 pF: cross-coupled stage driven by both secondaries, so NEG runs towards -2 x the secondary amplitude. With 1 pF the pump forced more current into D1 and D2 and cost 1 V per coulomb of the burst energy at tt} -100 -560 0 0 0.2 0.2 {}
 T {M1, M2 W=10u L=0.15u nf=2: lvt switches from the flying nodes to NEG, bodies on NEG in a deep n-well} -100 -250 0 0 0.2 0.2 {}
 T {M3, M4 W=40u L=0.5u nf=8: lvt switches to VSS. A regular PMOS gave 5 uA/um at this gate drive and the flying nodes never reached VSS; L=0.5u keeps the stopped leakage from VSS into NEG near 1 nA at ff_hot} 300 -250 0 0 0.2 0.2 {}
-T {D1, D2 8 um2 each: n+ to substrate junctions that bound NEG at -0.58 to -0.68 V right after a burst, so VH - NEG stays under 1.8 V. Their current then sets how far NEG rises over a 20 us gap: to -0.51 V at tt and -0.36 V at ff_hot, where the footer passes under 1 uA} -400 40 0 0 0.2 0.2 {}
+T {D1 to D4, 8 um2 each: n+ to substrate junctions that bound NEG near -0.6 V right after a burst, so VH - NEG stays under 1.8 V. Their current then sets how far NEG rises over a 20 us gap, to -0.34 V at ff_hot, where the footer still passes only about 1 uA. With half the area NEG reached -0.69 V in the stalled-clock run and M33 of ctl saw 1.95 V} -400 40 0 0 0.2 0.2 {}
 T {C3 to C12, 10 x 100u x 50u: 100 pF store, so one footer return (9 pF from VSS to NEG) moves NEG by about 50 mV} 300 -560 0 0 0.2 0.2 {}
 T {Deep n-wells of this cell are tied to VOUT} -400 -220 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -460 0 0 {name=p0 lab=SP}
@@ -78,3 +78,9 @@ C {devices/lab_pin.sym} 540 290 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 260 0 0 {name=C12 model=cap_mim_m3_1 W=100 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l43 lab=NEG}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/diode.sym} -100 120 0 0 {name=D3 model=diode_pw2nd_05v5 area=8 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} -100 150 0 0 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} -100 90 0 0 {name=l46 lab=NEG}
+C {sky130_fd_pr/diode.sym} 0 120 0 0 {name=D4 model=diode_pw2nd_05v5 area=8 perim=12 spiceprefix=X}
+C {devices/lab_pin.sym} 0 150 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 0 90 0 0 {name=l48 lab=NEG}
