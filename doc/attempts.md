@@ -9,6 +9,12 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Run 5, 6 um x 6 um capacitors on N1, N2 and N4: 1.84 V at tt, now the stage-3 flying capacitor of the pump while the bench let VOUT reach 1.67 V in the free run.
 - Run 7, bench holds VOUT through 50 ohm instead of 500 ohm and ramps it over 500 ns: 1.74 V at tt, 1.82 V at ff_hot (NB kicked 0.12 V above VOUT by the CLK edge).
 - Run 10, capacitor on NB: 1.741 V at tt, 1.676 V at ss_cold, 1.812 V at ff_hot. Every ctl, osc and nbias device is now below 1.78 V; the worst pair is the stage-3 flying capacitor of dbl (FB against SN), which sees the stage input plus the secondary amplitude.
+- Run 18, cross-coupled nbias, NEG near -0.6 V after a burst: 1.806 V at tt in the top run and 1.954 V in the stalled-clock run, both M33 of ctl (RPN or RP against NEG) while VH sagged under the footer gate charge (`signoff sim signoff/weirboost.toml stall --corner tt -j 1`).
+- Run 19, junction clamp doubled to 32 um2 and VH store to 50 pF: 1.771 V at tt in the top run, 1.912 V in the stalled-clock run, where the worst pair is now in the comparator latch (BELOW against NS).
+
+## Device stress at 0.35 V and 1 uA, 1.95 V (the specification's limit at every input)
+
+- First whole circuit: 1.996 V at tt and 2.031 V at ss_cold, both the stage-3 flying capacitor of the pump (FB against SN), with the secondary at 1.02 V peak (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1`). No change was made for it yet.
 
 ## Stopped input current at ff_hot, 5 uA target, and NEG in -0.15 to -0.25 V
 
@@ -46,6 +52,7 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 
 - After the runt burst fix (bursts start on FIRE), no other change: 145.6 uW, of which 14.3 uW is the stopped tank and 20.7 uW pays for the footer gate charge (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/m0_tt`, schematic, budget from `measure/top.py`).
 - NEG held over the gaps (runs 12 to 16 above): 137.7 uW. The stopped tank now takes -0.06 uW, but the deeper NEG raises the footer gate charge to 9.9 pC a burst (30.4 uW), and the cold start took 7.1 us instead of 4.9 us (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/n1_tt`).
+- Footer gate charged from VIN to 0.27 V before VH tops it up, NEG shifter kept on its side in the free run: 134.8 uW. Steady bursts 124.0 uW, burst start 10.9 uW, stopped tank -0.04 uW, runts 0; the footer gate takes 7.8 pC a burst from VOUT (22.0 uW) and the bursts cost 13.3 V per coulomb (`signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, schematic). The row is still missed; the steady burst must fall towards the 10.3 V per coulomb floor of the present pair.
 
 ## Comparator offset after trim, at most 4 mV (the specification's row)
 
