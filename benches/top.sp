@@ -32,7 +32,8 @@ xdut vin vout vref ckin 0 weirboost
 
 .control
 set num_threads=1
-tran 10n 40u
+* At ss_cold with 1 uA the gaps of regulation reach 11.5 us, and the band needs three bursts after the loop starts.
+tran 10n 46u
 write top.raw
 .endc
 .end
