@@ -23,27 +23,27 @@ The energy of the bursts is also shared by the charge it delivers. The pump outp
 
 ## Result at tt
 
-The run is `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1` on commit 0872a05, schematic.
+The run is `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1` on commit 3d4fc7f, schematic.
 
 | Item | Input power |
 |---|---|
-| Steady burst | 123.1 uW |
+| Steady burst | 122.9 uW |
 | Burst start | 11.8 uW |
 | Runts | 0 uW (no runt) |
 | Stopped tank | -0.04 uW |
-| Sum | 134.9 uW |
-| `input_power` (`pin_avg_uw`) | 134.8 uW |
+| Sum | 134.7 uW |
+| `input_power` (`pin_avg_uw`) | 134.7 uW |
 
 | Share of the burst energy | Input power |
 |---|---|
-| Footer gate charge (8.3 pC a burst from VOUT) | 23.5 uW |
-| VOUT-side load | 111.5 uW |
+| Footer gate charge (8.3 pC a burst from VOUT) | 23.4 uW |
+| VOUT-side load | 111.3 uW |
 
-The bursts cost 13.3 V of input energy per coulomb of pump output. The sum agrees with `input_power` within 0.1 %.
+The bursts cost 13.3 V of input energy per coulomb of pump output. The sum agrees with `input_power` within 0.1 %. Runs of the same circuit on the 40 us bench of commit 0872a05 gave 72.7 uW at tt with a 1 uA load and 102.8 uW at ss_cold (0.3 V, 5 uA). At ff_hot (0.3 V, 5 uA) they gave 918 uW, because each burst delivers only about 19 pC there while the bursts cost 25.8 V per coulomb. The `input_power` row is judged at tt only.
 
 ## Reading the budget
 
-The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.3 V per coulomb, the VOUT-side load alone (about 8.4 uA) costs 112 uW. The design review puts the floor near 10.3 V per coulomb with the present pair, which would give about 87 uW for the load and 17 uW for the gate.
+The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.3 V per coulomb, the VOUT-side load alone (about 8.4 uA) costs 111 uW. The design review puts the floor near 10.3 V per coulomb with the present pair, which would give about 87 uW for the load and 17 uW for the gate.
 
 The footer gate charge is the second item. Its gate holds about 11 pF in inversion, and the part of the swing above VIN (about 0.7 V) must come from VOUT. That is 8.3 pC a burst against the design's 1.5 pC. A run level at VIN would meet it, but it cut the pump current while running to 138 uA and raised the energy per coulomb to 24.5 V at tt (`osc_restart`, scratch configuration), so the run level stays at VH.
 
