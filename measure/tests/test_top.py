@@ -170,7 +170,7 @@ def test_gate_pulses_and_runts():
 def test_gate_pulse_below_threshold_is_ignored():
     print("checking that a glitch of the footer gate under the threshold is no pulse")
     time, gate, *_ = burst_train()
-    gate[(time > 2.9e-6) & (time < 2.902e-6)] = 0.11
+    gate[(time > 2.9e-6) & (time < 2.9005e-6)] = 0.31
     assert len(top.gate_pulses(time, gate)) == 6
 
 
