@@ -15,6 +15,13 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 ## Device stress at 0.35 V and 1 uA, 1.95 V (the specification's limit at every input)
 
 - First whole circuit: 1.996 V at tt and 2.031 V at ss_cold, both the stage-3 flying capacitor of the pump (FB against SN), with the secondary at 1.02 V peak (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1`). No change was made for it yet.
+- After the changes to nbias and ctl for the stopped current, no change made for this limit: 2.031 V at tt and 2.050 V at ss_cold, the same capacitor; VOUT now peaks at 1.64 V in these runs (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/h_w4_C`).
+- A lower run level for the footer gate, VH less one lvt diode, to bound the tank: the pump current while running fell from 293 uA to 227 uA at tt and the burst energy rose from 16.0 V to 17.4 V per coulomb (`osc_restart`, scratch configuration), so it was not kept and no top run was made with it.
+
+## Regulation from 0.25 V at ff_hot, 15 us (the specification's time at every corner)
+
+- First whole circuit: VOUT 0.717 V at 11.9 us, no regulation (12 us copy of the top bench, ff_hot, 0.25 V, 5 uA, schematic).
+- After the changes to nbias and ctl: 0.731 V at 12 us. No change was made for this limit.
 
 ## Stopped input current at ff_hot, 5 uA target, and NEG in -0.15 to -0.25 V
 
