@@ -16,16 +16,15 @@ Three paths fed NEG while the oscillator was stopped:
 The ctl figures are the device currents of an operating point with NEG forced to -0.3 V, CLK low and PG high. Without M3, NEG rose to +0.09 V over the gap at ff_hot. The half-wave pump could not reach deep enough at ff_hot either: its flying node was clamped 0.45 V above VSS by a PMOS and lost an lvt threshold in the transfer diode, which left NEG at -0.21 V after a refresh with a secondary of about 0.5 V.
 
 ## Fix
-M31 and M45 are L=1u, and M51 is W=480u L=0.2u. The load on NEG at -0.3 V is now 0.3 nA at tt and 27 nA at ff_hot. The pump is a cross-coupled stage driven by both secondaries, so it runs towards twice the secondary amplitude, and two n+ to substrate junctions (8 um2 each) bound NEG right after a burst. Their own current then sets the rise over a long gap.
+M31 and M45 are L=1u, and M51 is W=480u L=0.2u. The load on NEG at -0.3 V is now 0.3 nA at tt and 27 nA at ff_hot. The pump is a cross-coupled stage driven by both secondaries, so it runs towards twice the secondary amplitude, and four n+ to substrate junctions (32 um2 in all) bound NEG right after a burst. Their own current then sets the rise over a long gap.
 
 | Corner, input | NEG after the last burst | NEG 20 us later | stopped input current |
 |---|---|---|---|
-| tt, 0.30 V | -0.578 V | -0.506 V | -0.04 uA |
-| ss_cold, 0.30 V | -0.566 V | -0.545 V | 0.00 uA |
-| ff_hot, 0.30 V | -0.428 V | -0.364 V | -4.2 uA |
-| ss_cold, 0.35 V | -0.676 V | -0.567 V | -0.01 uA |
+| tt, 0.30 V | -0.570 V | -0.484 V | -0.04 uA |
+| ss_cold, 0.30 V | -0.601 V | -0.542 V | 0.00 uA |
+| ff_hot, 0.30 V | -0.413 V | -0.341 V | -3.7 uA |
 
-A negative stopped current means that current returns into the source. At ff_hot about 4 uA flows back from the charged reservoir through the three doubler stages into VIN, which the footer leakage can no longer hide.
+A negative stopped current means that current returns into the source. At ff_hot about 4 uA flows back from the charged reservoir through the three doubler stages into VIN, which the footer leakage can no longer hide. At -0.34 V the footer itself passes about 1 uA there (see the footer sweep under runs/).
 
 ## Run
-`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1 --out build/signoff/n1r_C`, vdd = 0.30 V, and the same bench from scratch configurations at vdd = 0.35 V. The leakage table came from a scratch operating-point deck of osc, ctl and nbias.
+`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`, vdd = 0.30 V. The leakage table came from a scratch operating-point deck of osc, ctl and nbias.
