@@ -17,6 +17,7 @@ BURST_DIFF_V = 0.05
 BURST_GAP_S = 30e-9
 BURSTS_NEEDED = 3
 GATE_THRESHOLD = 0.4
+MERGE_GAP = 10e-9
 HALF_BURST = 62.5e-9
 RING_DOWN = 50e-9
 PRE_ROLL = 20e-9
@@ -68,7 +69,7 @@ def bursts(time, differential, threshold=BURST_DIFF_V, gap=BURST_GAP_S):
     return list(zip(starts, ends))
 
 
-def gate_pulses(time, gate, threshold=GATE_THRESHOLD):
+def gate_pulses(time, gate, threshold=GATE_THRESHOLD, merge=MERGE_GAP):
     """(rise, fall) of every complete interval where the footer gate is above threshold."""
     high = gate > threshold
     rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
@@ -76,7 +77,12 @@ def gate_pulses(time, gate, threshold=GATE_THRESHOLD):
     pulses = []
     for rise in rises:
         later = falls[falls > rise]
-        if later.size:
+        if not later.size:
+            continue
+        # ringing just after a pulse belongs to that pulse
+        if pulses and time[rise] - pulses[-1][1] < merge:
+            pulses[-1] = (pulses[-1][0], time[later[0]])
+        else:
             pulses.append((time[rise], time[later[0]]))
     return pulses
 

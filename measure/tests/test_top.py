@@ -174,6 +174,18 @@ def test_gate_pulse_below_threshold_is_ignored():
     assert len(top.gate_pulses(time, gate)) == 6
 
 
+def test_ringing_after_a_burst_joins_it():
+    print("checking that a gate bounce 1 ns after a burst is no runt")
+    time, gate, *_ = burst_train(runt_width=70e-9)
+    gate[(time > 2.626e-6) & (time < 2.628e-6)] = 0.45
+    pulses = top.gate_pulses(time, gate)
+    assert len(pulses) == 6
+    assert pulses[4][1] == pytest.approx(2.628e-6, abs=1e-9)
+    assert top.runts(pulses, 0.0) == []
+    gate[(time > 2.66e-6) & (time < 2.68e-6)] = 0.7
+    assert len(top.runts(top.gate_pulses(time, gate), 0.0)) == 1
+
+
 def test_power_budget_items_add_up():
     print("checking the power budget of a known burst train")
     time, gate, power, pump, gate_current = burst_train()

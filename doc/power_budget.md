@@ -4,7 +4,7 @@ The input power of weirboost in steady regulation is split here item by item, fr
 
 ## How the items are taken
 
-The window runs over whole burst periods, from the start of the first full burst after the loop reaches its trip to the start of the last one. A footer gate (FG) pulse above 0.4 V marks a burst. The threshold lies below the run level at every corner (0.8 to 1.0 V) and above the 0.3 V ringing that follows the end of a burst. Each burst interval starts 20 ns before the pulse, because the gate leaves NEG and charges to VIN before it crosses the threshold, and ends 50 ns after it, when the tank has rung down. A pulse shorter than half a burst (62.5 ns) is a runt. The items are:
+The window runs over whole burst periods, from the start of the first full burst after the loop reaches its trip to the start of the last one. A footer gate (FG) pulse above 0.4 V marks a burst. The threshold lies below the run level at every corner (0.8 to 1.0 V) and above the 0.3 V ringing that follows the end of a burst. Each burst interval starts 20 ns before the pulse, because the gate leaves NEG and charges to VIN before it crosses the threshold, and ends 50 ns after it, when the tank has rung down. A rise less than 10 ns after a pulse ends is ringing and joins that pulse. A pulse shorter than half a burst (62.5 ns) is a runt. The items are:
 
 | Item | Figure | What it holds |
 |---|---|---|
