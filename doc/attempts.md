@@ -47,6 +47,7 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 
 - Run 16, cross-coupled nbias with 0.5 pF flying capacitors: 17.5 V.
 - Run 17, footer gate taken from VSS to VIN through a PMOS from VIN before M51 tops it up from VH: 16.8 V, with 5.8 pC a burst period from VOUT into ctl against 7.4 pC.
+- Run 19, with the junction clamp and the VH store doubled: 16.0 V (`signoff sim signoff/weirboost.toml osc_restart --corner tt -j 1`). In the top run the same circuit spends 13.3 V per coulomb of pump output over whole bursts (see the input power budget).
 
 ## Oscillation frequency at ff_hot, 120 to 160 MHz target
 
