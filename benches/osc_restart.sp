@@ -14,8 +14,11 @@ rpg pg_s pg 10k
 vcal cal_s 0 0
 rcal cal_s cal 10k
 
-* BELOW set around every other clock from 2 us
-vbelow below_s 0 pulse(0 {vreg} 1.95u 2n 2n 200n 500n)
+* BELOW set around every other clock for four bursts from 2 us, then held low for 20 us
+vbelow below_s 0 pwl(0 0 1.95u 0 1.952u {vreg} 2.152u {vreg} 2.154u 0
++ 2.45u 0 2.452u {vreg} 2.652u {vreg} 2.654u 0
++ 2.95u 0 2.952u {vreg} 3.152u {vreg} 3.154u 0
++ 3.45u 0 3.452u {vreg} 3.652u {vreg} 3.654u 0)
 rbelow below_s below 10k
 
 * reservoir held near vreg through 50 ohm, settled before the first burst
@@ -33,8 +36,8 @@ xt1 vin dp sp 0 xfmr
 xt2 vin dn sn 0 xfmr
 xpump vin vpump_out sp sn 0 pump
 xres vout 0 cres
-xctl ckin clk pg cal below neg fg ctl_vout 0 ctl
-xnbias sn neg vout 0 nbias
+xctl ckin clk pg cal below neg fg ctl_vout 0 vin ctl
+xnbias sp sn neg vout 0 nbias
 
 * currents for the figures, and every net of a kit device for the stress
 .save i(vin) i(vpump) i(vctl)
@@ -44,7 +47,8 @@ xnbias sn neg vout 0 nbias
 .save v(xctl.n1) v(xctl.n2) v(xctl.n3) v(xctl.n4) v(xctl.na1) v(xctl.nb) v(xctl.nr1)
 .save v(xctl.pd) v(xctl.pug) v(xctl.rc) v(xctl.rcb) v(xctl.rnl) v(xctl.rnlb) v(xctl.rp)
 .save v(xctl.rpb) v(xctl.rpd) v(xctl.rpn) v(xctl.run) v(xctl.vh) v(xctl.x1)
-.save v(xnbias.fly) v(xosc.cs) v(xosc.pgb) v(xosc.pgh) v(xosc.pm) v(xosc.pu)
+.save v(xctl.na2) v(xctl.nv1) v(xctl.rpdb) v(xctl.vpcb)
+.save v(xnbias.fa) v(xnbias.fb) v(xosc.cs) v(xosc.pgb) v(xosc.pgh) v(xosc.pm) v(xosc.pu)
 .save v(xpump.v1) v(xpump.v2) v(xpump.xs1.fa) v(xpump.xs1.fb) v(xpump.xs2.fa) v(xpump.xs2.fb)
 .save v(xpump.xs3.fa) v(xpump.xs3.fb)
 
@@ -53,7 +57,8 @@ xnbias sn neg vout 0 nbias
 
 .control
 set num_threads=1
-tran 50p 6.5u 0 50p
+* The 0.25 ns step limit lets the stopped interval run coarse, and the tank sets its own step while it swings.
+tran 50p 24.2u 0 0.25n
 write osc_restart.raw
 .endc
 .end

@@ -2,7 +2,6 @@ weirboost cold start and regulation
 
 .include $ROOT/spice/xfmr.spice
 .include $ROOT/spice/pump.spice
-.include $ROOT/spice/cmp.spice
 .include $ROOT/spice/trim_sar_cosim.spice
 .include $ROOT/spice/weirboost.spice
 
@@ -27,9 +26,14 @@ xdut vin vout vref ckin 0 weirboost
 .include $ROOT/build/save/weirboost.spice
 .save i(vteg)
 
+* footer gate charge from VH, and the pump output through the last stage
+.save @m.xdut.xctl.xm51.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+
 .control
 set num_threads=1
-tran 10n 40u
+* At ss_cold with 1 uA the gaps of regulation reach 11.5 us, and the band needs three bursts after the loop starts.
+tran 10n 46u
 write top.raw
 .endc
 .end

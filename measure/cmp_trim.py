@@ -113,7 +113,6 @@ echo "figure t{bit} = $bit{bit}"
     return f"""cmp_trim: trim search at {SEARCH_SUPPLY} V, residual offset at {vreg} V
 .include {header}
 .include {netlist}
-.include {root}/spice/cmp.spice
 
 .param vsup={SEARCH_SUPPLY} vdiff=0 cal=1 t0=0 t1=0 t2=0 t3=0 t4=0 done=0
 .param logic=1.7
@@ -143,9 +142,10 @@ vt4 t4 0 {{logic * t4}}
 vdone done 0 {{logic * done}}
 
 xcal fb inp inn cal vdd 0 calsw
-xcmp inp inn clk t0 t1 t2 t3 t4 done below vdd 0 cmp
-* input of the burst gate in ctl
+xcmp inp inn clk t0 t1 t2 t3 t4 done below fire vdd 0 cmp
+* inputs of the search logic and of the burst gate in ctl
 cbelow below 0 2f
+cfire fire 0 10f
 
 .control
 set num_threads=1

@@ -9,6 +9,19 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Run 5, 6 um x 6 um capacitors on N1, N2 and N4: 1.84 V at tt, now the stage-3 flying capacitor of the pump while the bench let VOUT reach 1.67 V in the free run.
 - Run 7, bench holds VOUT through 50 ohm instead of 500 ohm and ramps it over 500 ns: 1.74 V at tt, 1.82 V at ff_hot (NB kicked 0.12 V above VOUT by the CLK edge).
 - Run 10, capacitor on NB: 1.741 V at tt, 1.676 V at ss_cold, 1.812 V at ff_hot. Every ctl, osc and nbias device is now below 1.78 V; the worst pair is the stage-3 flying capacitor of dbl (FB against SN), which sees the stage input plus the secondary amplitude.
+- Run 18, cross-coupled nbias, NEG near -0.6 V after a burst: 1.806 V at tt in the top run and 1.954 V in the stalled-clock run, both M33 of ctl (RPN or RP against NEG) while VH sagged under the footer gate charge (`signoff sim signoff/weirboost.toml stall --corner tt -j 1`).
+- Run 19, junction clamp doubled to 32 um2 and VH store to 50 pF: 1.771 V at tt in the top run, 1.912 V in the stalled-clock run, where the worst pair is now in the comparator latch (BELOW against NS).
+
+## Device stress at 0.35 V and 1 uA, 1.95 V (the specification's limit at every input)
+
+- First whole circuit: 1.996 V at tt and 2.031 V at ss_cold, both the stage-3 flying capacitor of the pump (FB against SN), with the secondary at 1.02 V peak (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1`). No change was made for it yet.
+- After the changes to nbias and ctl for the stopped current, no change made for this limit: 2.031 V at tt and 2.050 V at ss_cold, the same capacitor; VOUT now peaks at 1.64 V in these runs (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/h_w4_C`).
+- A lower run level for the footer gate, VH less one lvt diode, to bound the tank: the pump current while running fell from 293 uA to 227 uA at tt and the burst energy rose from 16.0 V to 17.4 V per coulomb (`osc_restart`, scratch configuration), so it was not kept and no top run was made with it.
+
+## Regulation from 0.25 V at ff_hot, 15 us (the specification's time at every corner)
+
+- First whole circuit: VOUT 0.717 V at 11.9 us, no regulation (12 us copy of the top bench, ff_hot, 0.25 V, 5 uA, schematic).
+- After the changes to nbias and ctl: 0.731 V at 12 us. No change was made for this limit.
 
 ## Stopped input current at ff_hot, 5 uA target, and NEG in -0.15 to -0.25 V
 
@@ -19,11 +32,22 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Run 9, footer W = 1200 um with the fast pull-up: 512 uA, NEG -0.06 V; at tt 5.7 uA with NEG -0.17 V, worse than W = 2400 um.
 - Run 10, as run 8 with the NB capacitor: 334 uA, NEG -0.119 V.
 
+- Run 11, `osc_restart` now ends on a 20 us gap after the last burst, first circuit: 253 uA at tt, NEG from -0.23 V to -0.06 V (`signoff sim build/scratch/repro.toml gap --corner tt --at vdd=0.3`).
+- Run 12, native clamp M3 of nbias removed: 0.22 uA at tt with NEG held at -0.28 V, but 7.7 mA at ff_hot, where NEG rose to +0.09 V over the gap.
+- Run 13, M31 and M45 of ctl at L=1u and M51 at W=480u L=0.2u, which cuts the load on NEG at ff_hot from 2.4 uA to 27 nA: NEG holds at ff_hot but only reaches -0.21 V, so 40 uA.
+- Run 14, nbias clamp PMOS as a native diode: worse everywhere (-0.23 V at tt), because the flying node forward-biased its substrate junction.
+- Run 15, cross-coupled nbias with 1 pF flying capacitors and 16 um2 of junction clamp: -4.4 uA at ff_hot (current returned through the doubler), NEG -0.39 V at the end of the gap; 1.0 V per coulomb more burst energy at tt.
+- Run 16, flying capacitors 0.5 pF: -4.2 uA at ff_hot with NEG -0.364 V, -0.04 uA at tt with NEG -0.506 V, 0.00 uA at ss_cold (`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`). The budget is met at every corner.
+
 ## Input energy per net coulomb at tt, 12 V target
 
 - Run 0, first cut: 17.6 V.
 - Run 1, driver in the NEG-to-VH range (footer gate span VH - NEG instead of VOUT - 0.6 V - NEG): 16.5 V.
 - Run 10, fast pull-up, so that each burst runs its full length: 16.0 V.
+
+- Run 16, cross-coupled nbias with 0.5 pF flying capacitors: 17.5 V.
+- Run 17, footer gate taken from VSS to VIN through a PMOS from VIN before M51 tops it up from VH: 16.8 V, with 5.8 pC a burst period from VOUT into ctl against 7.4 pC.
+- Run 19, with the junction clamp and the VH store doubled: 16.0 V (`signoff sim signoff/weirboost.toml osc_restart --corner tt -j 1`). In the top run the same circuit spends 13.3 V per coulomb of pump output over whole bursts (see the input power budget).
 
 ## Oscillation frequency at ff_hot, 120 to 160 MHz target
 
@@ -33,6 +57,10 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 ## Input power at 0.3 V with a 5 uA load, tt, at most 100 uW (the specification's row)
 
 - First whole-circuit figure, no change made for it yet: 240.7 uW (`signoff sim signoff/weirboost.toml top --corner tt`, schematic). VOUT droops at about 25 mV/us between burst groups, so about 7.8 uA leaves VOUT, and the input spends about 31 V per coulomb delivered, twice what osc_restart gives with VOUT held.
+
+- After the runt burst fix (bursts start on FIRE), no other change: 145.6 uW, of which 14.3 uW is the stopped tank and 20.7 uW pays for the footer gate charge (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/m0_tt`, schematic, budget from `measure/top.py`).
+- NEG held over the gaps (runs 12 to 16 above): 137.7 uW. The stopped tank now takes -0.06 uW, but the deeper NEG raises the footer gate charge to 9.9 pC a burst (30.4 uW), and the cold start took 7.1 us instead of 4.9 us (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/n1_tt`).
+- Footer gate charged from VIN to 0.27 V before VH tops it up, NEG shifter kept on its side in the free run: 134.8 uW. Steady bursts 124.0 uW, burst start 10.9 uW, stopped tank -0.04 uW, runts 0; the footer gate takes 7.8 pC a burst from VOUT (22.0 uW) and the bursts cost 13.3 V per coulomb (`signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, schematic). The row is still missed; the steady burst must fall towards the 10.3 V per coulomb floor of the present pair.
 
 ## Comparator offset after trim, at most 4 mV (the specification's row)
 
