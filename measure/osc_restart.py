@@ -120,7 +120,9 @@ def measure(plot):
         "p_on_uw": np.mean(on_powers) * 1e6,
         "q_burst_nc": np.mean(charges) * 1e9,
         "e_per_c_v": energy / net_charge,
-        "i_stop_ua": stop_current * 1e6,
+        # Take the magnitude: a current back into the input is the reservoir
+        # leaking through the doubler, which costs as much as a forward leak.
+        "i_stop_ua": abs(stop_current) * 1e6,
         "neg_v": negative,
         "neg_refresh_v": refreshed,
         "freq_mhz": frequency / 1e6,

@@ -91,6 +91,14 @@ def test_stop_current_at_the_end_of_the_gap():
     assert abs(osc_restart.measure(data)["i_stop_ua"] - 5) < 0.1
 
 
+def test_reverse_stop_current_counts():
+    print("checking that a current back into the input counts as a stopped current")
+    data = plot()
+    late = data["time"] > 20.5e-6
+    data["i(vin)"][late & (data["time"] < 21.8e-6)] = 4e-6
+    assert abs(osc_restart.measure(data)["i_stop_ua"] - 4) < 0.1
+
+
 def test_short_gap_fails():
     print("checking that a run shorter than the gap fails")
     data = plot(length=15e-6)
