@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist check test sim record clean
+.PHONY: all netlist check test sim record clean layout
 
 include rtl/rtl.mk
 
@@ -55,3 +55,14 @@ sim: all
 
 clean:
 	rm -rf build
+
+# draw the comparator core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cmp.mag
+
+build/layout/cmp.mag: layout/cmp.tcl layout/route.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null
+	@test -f $@ || { echo "layout: no $@ written"; exit 1; }

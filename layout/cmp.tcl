@@ -1,0 +1,191 @@
+# comparator core layout
+
+# sense amplifier sizes (um)
+set input_w 4.0
+set input_l 0.5
+set tail_w 4.0
+set tail_l 0.15
+set cross_n_w 1.0
+set cross_n_l 0.3
+set cross_p_w 1.0
+set cross_p_l 0.35
+set reset_w 0.42
+set reset_l 0.15
+
+# trim capacitor sizes (um)
+set cap_l 0.7
+set cap_unit_w 0.84
+set cap_w(H) 0.42
+set cap_w(0) 0.84
+set cap_w(1) 1.68
+set cap_w(2) 3.36
+set cap_w(3) 6.72
+
+# logic sizes (um), trim decoder, latch and FIRE
+set logic_n_w 0.42
+set logic_n_l 0.15
+set logic_p_w 0.42
+set logic_p_l 0.15
+
+# output and ports
+set cell_name cmp
+set out_dir build/layout
+set ports {INP INN CLK T0 T1 T2 T3 T4 DONE BELOW FIRE VDD VSS}
+
+# device models
+set model(nlvt) sky130_fd_pr__nfet_01v8_lvt
+set model(plvt) sky130_fd_pr__pfet_01v8_lvt
+set model(n) sky130_fd_pr__nfet_01v8
+set model(p) sky130_fd_pr__pfet_01v8
+set model(nvt) sky130_fd_pr__nfet_03v3_nvt
+
+# routing rules (um)
+set device_gap 0.6
+set tap_size 0.6
+set track_pitch 0.7
+set trunk_pitch 0.8
+set track_gap 1.2
+set band_gap 0.4
+set m1_stub 0.2
+set m2_stub 0.2
+set m3_width 0.33
+set m4_width 0.3
+
+source [file join [file dirname [info script]] route.tcl]
+
+# input pair quad, tail and dummies
+set half_w [expr {$input_w / 2.0}]
+set quarter_w [expr {$tail_w / 4.0}]
+set input_dummy [list dev - nlvt $half_w $input_l 1 VSS VSS VSS]
+row quad_a n [list \
+    {tap VSS} $input_dummy \
+    [list dev xa1 nlvt $half_w $input_l 1 XP INP TAIL] \
+    [list dev xt1 nlvt $quarter_w $tail_l 1 TAIL CLK VSS] \
+    [list dev xt2 nlvt $quarter_w $tail_l 1 VSS CLK TAIL] \
+    [list dev xb1 nlvt $half_w $input_l 1 TAIL INN XN] \
+    $input_dummy {tap VSS}]
+row quad_b n [list \
+    {tap VSS} $input_dummy \
+    [list dev xb2 nlvt $half_w $input_l 1 XN INN TAIL] \
+    [list dev xt3 nlvt $quarter_w $tail_l 1 TAIL CLK VSS] \
+    [list dev xt4 nlvt $quarter_w $tail_l 1 VSS CLK TAIL] \
+    [list dev xa2 nlvt $half_w $input_l 1 TAIL INP XP] \
+    $input_dummy {tap VSS}]
+
+# cross-coupled NMOS with dummies
+set cross_dummy [list dev - nlvt $cross_n_w $cross_n_l 1 VSS VSS VSS]
+row cross_n n [list \
+    {tap VSS} $cross_dummy \
+    [list dev xm3 nlvt $cross_n_w $cross_n_l 1 XP OUTP OUTN] \
+    [list dev xm4 nlvt $cross_n_w $cross_n_l 1 OUTP OUTN XN] \
+    $cross_dummy {tap VSS}]
+
+# cross-coupled PMOS and reset switches
+row cross_p p [list \
+    {tap VDD} \
+    [list dev xm9 p $reset_w $reset_l 1 VDD CLK XP] \
+    [list dev xm7 p $reset_w $reset_l 1 OUTN CLK VDD] \
+    [list dev xm5 plvt $cross_p_w $cross_p_l 1 VDD OUTP OUTN] \
+    [list dev xm6 plvt $cross_p_w $cross_p_l 1 OUTP OUTN VDD] \
+    [list dev xm8 p $reset_w $reset_l 1 VDD CLK OUTP] \
+    [list dev xm10 p $reset_w $reset_l 1 XN CLK VDD] \
+    {tap VDD}]
+
+# trim capacitors, mirrored about the axis
+proc cap_device {side bit gate} {
+    global cap_w cap_unit_w cap_l
+    set net C${side}${bit}
+    set width $cap_w($bit)
+    set fingers [expr {round($width / $cap_unit_w)}]
+    if {$fingers >= 1 && abs($fingers * $cap_unit_w - $width) < 1e-6} {
+        return [list dev x$net nvt $cap_unit_w $cap_l $fingers $net $gate $net]
+    }
+    return [list dev x$net nvt $width $cap_l 1 $net $gate $net]
+}
+set cap_dummy [list dev - nvt $cap_unit_w $cap_l 1 VSS VSS VSS]
+set cap_row [list $cap_dummy]
+foreach bit {3 2 1 0 H} {lappend cap_row [cap_device P $bit XP]}
+foreach bit {H 0 1 2 3} {lappend cap_row [cap_device N $bit XN]}
+lappend cap_row $cap_dummy
+row caps thick $cap_row
+
+# trim decoder, latch and FIRE
+proc logic_pair {well} {
+    global logic_n_w logic_n_l logic_p_w logic_p_l
+    if {$well eq "n"} {
+        return [list n $logic_n_w $logic_n_l VSS]
+    }
+    return [list p $logic_p_w $logic_p_l VDD]
+}
+proc logic_row {well} {
+    lassign [logic_pair $well] type w l rail
+    set inverters {}
+    foreach {in out} {DONE DONEB DONEB DONER T0 T0B T0B T0R T1 T1B T1B T1R
+                      T2 T2B T2B T2R T3 T3B T3B T3R T4 T4B T4B T4R} {
+        lappend inverters [list dev - $type $w $l 1 $out $in $rail]
+    }
+    set tap [list tap $rail]
+
+    # select gates of the P array
+    set elements [list $tap]
+    foreach bit {3 2 1 0 H} {
+        set select [expr {$bit eq "H" ? "DONER" : "T${bit}R"}]
+        if {$well eq "n"} {
+            lappend elements [list dev - $type $w $l 1 CP$bit $select MP$bit]
+            lappend elements [list dev - $type $w $l 1 MP$bit T4B VSS]
+        } else {
+            lappend elements [list dev - $type $w $l 1 VDD $select CP$bit]
+            lappend elements [list dev - $type $w $l 1 CP$bit T4B VDD]
+        }
+    }
+    lappend elements $tap
+
+    # inverters, latch and FIRE
+    lappend elements {*}[lrange $inverters 0 5]
+    if {$well eq "n"} {
+        lappend elements [list dev - $type $w $l 1 FIRE OUTP VSS]
+        lappend elements [list dev - $type $w $l 1 BELOW OUTP NS]
+        lappend elements [list dev - $type $w $l 1 NS BELOWN VSS]
+        lappend elements [list dev - $type $w $l 1 VSS BELOW NR]
+        lappend elements [list dev - $type $w $l 1 NR OUTN BELOWN]
+        lappend elements [list dev - $type $w $l 1 VSS OUTN FIREN]
+    } else {
+        lappend elements [list dev - $type $w $l 1 FIRE OUTP VDD]
+        lappend elements [list dev - $type $w $l 1 BELOW OUTP VDD]
+        lappend elements [list dev - $type $w $l 1 VDD BELOWN BELOW]
+        lappend elements [list dev - $type $w $l 1 BELOWN BELOW VDD]
+        lappend elements [list dev - $type $w $l 1 VDD OUTN BELOWN]
+        lappend elements [list dev - $type $w $l 1 VDD OUTN FIREN]
+    }
+    lappend elements {*}[lrange $inverters 6 end]
+    lappend elements $tap
+
+    # select gates of the N array
+    foreach bit {H 0 1 2 3} {
+        set select [expr {$bit eq "H" ? "DONER" : "T${bit}R"}]
+        if {$well eq "n"} {
+            lappend elements [list dev - $type $w $l 1 VSS T4R MN$bit]
+            lappend elements [list dev - $type $w $l 1 MN$bit $select CN$bit]
+        } else {
+            lappend elements [list dev - $type $w $l 1 VDD T4R CN$bit]
+            lappend elements [list dev - $type $w $l 1 CN$bit $select VDD]
+        }
+    }
+    lappend elements $tap
+    return $elements
+}
+row logic_n n [logic_row n] ring
+row logic_p p [logic_row p]
+
+# symmetric net pairs
+set pairs {XP XN OUTP OUTN INP INN}
+foreach bit {H 0 1 2 3} {
+    lappend pairs CP$bit CN$bit MP$bit MN$bit
+}
+
+# Exit non-zero on any error, because Magic would otherwise wait at its prompt
+if {[catch build_layout message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+quit -noprompt

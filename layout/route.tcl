@@ -1,0 +1,518 @@
+# row placement and channel wiring
+
+set rows {}
+set trunk_slots {}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc row {name kind elements {ring ""}} {
+    global rows row_kind row_elements row_ring
+    lappend rows $name
+    set row_kind($name) $kind
+    set row_elements($name) $elements
+    set row_ring($name) [expr {$ring eq "ring"}]
+}
+
+# Geometry of the kit's MOS generator with the gate contact below the diffusion
+proc diff_offset {type} {
+    return [expr {[string index $type 0] eq "p" ? 0.18 : 0.155}]
+}
+
+proc gate_drop {type} {
+    return [expr {[string index $type 0] eq "p" ? 0.32 : 0.275}]
+}
+
+proc element_width {element} {
+    global tap_size
+    if {[lindex $element 0] eq "tap"} {
+        return $tap_size
+    }
+    lassign $element - - type w l nf
+    return [expr {$nf * ($l + 0.29) + 0.29}]
+}
+
+proc element_height {element} {
+    global tap_size
+    if {[lindex $element 0] eq "tap"} {
+        return $tap_size
+    }
+    return [lindex $element 3]
+}
+
+# Place rows in x and collect pins
+proc place_rows {} {
+    global rows row_elements row_x row_height device_gap pins
+    set pins {}
+    foreach name $rows {
+        set total 0.0
+        set height 0.0
+        foreach element $row_elements($name) {
+            set total [expr {$total + [element_width $element] + $device_gap}]
+            set height [expr {max($height, [element_height $element])}]
+        }
+        set row_height($name) $height
+        set x [expr {-($total - $device_gap) / 2.0}]
+        set centers {}
+        foreach element $row_elements($name) {
+            set width [element_width $element]
+            set center [grid [expr {$x + $width / 2.0}]]
+            lappend centers $center
+            set x [expr {$x + $width + $device_gap}]
+            add_pins $name $element $center
+        }
+        set row_x($name) $centers
+    }
+}
+
+proc add_pins {name element center} {
+    global pins
+    if {[lindex $element 0] eq "tap"} {
+        lappend pins [list $name A [lindex $element 1] $center tap 0]
+        return
+    }
+    lassign $element - - type w l nf left gate right
+    set pitch [expr {$l + 0.29}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 == 0 ? $left : $right}]
+        set x [grid [expr {$center + ($i - $nf / 2.0) * $pitch}]]
+        lappend pins [list $name A $net $x $type $w]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [grid [expr {$center + ($i - ($nf - 1) / 2.0) * $pitch}]]
+        lappend pins [list $name B $gate $x $type $w]
+    }
+}
+
+# Give every net that spans channels a vertical trunk on its own slot
+proc net_channels {} {
+    global pins channel_pins
+    array unset channel_pins
+    foreach pin $pins {
+        lassign $pin name side net x
+        lappend channel_pins($net) [list $name.$side $x]
+    }
+}
+
+proc free_slot {desired {mirror 0}} {
+    global trunk_slots trunk_pitch
+    set base [expr {round($desired / $trunk_pitch)}]
+    for {set step 0} {$step < 400} {incr step} {
+        foreach k [list [expr {$base + $step}] [expr {$base - $step}]] {
+            if {$k in $trunk_slots} continue
+            if {$mirror} {
+                if {$k == 0 || -$k in $trunk_slots} continue
+            }
+            return $k
+        }
+    }
+    error "no free trunk slot near $desired"
+}
+
+proc pin_mean {net} {
+    global channel_pins
+    set sum 0.0
+    foreach entry $channel_pins($net) {
+        set sum [expr {$sum + [lindex $entry 1]}]
+    }
+    return [expr {$sum / [llength $channel_pins($net)]}]
+}
+
+proc spans_channels {net} {
+    global channel_pins
+    set channels {}
+    foreach entry $channel_pins($net) {
+        lappend channels [lindex $entry 0]
+    }
+    return [expr {[llength [lsort -unique $channels]] > 1}]
+}
+
+proc choose_trunks {} {
+    global pairs channel_pins trunk trunk_slots trunk_pitch
+    array unset trunk
+
+    # mirror pairs first, so that their slots stay symmetric
+    foreach {a b} $pairs {
+        if {![info exists channel_pins($a)] || ![spans_channels $a]} continue
+        set k [free_slot [pin_mean $a] 1]
+        lappend trunk_slots $k [expr {-$k}]
+        set trunk($a) [expr {$k * $trunk_pitch}]
+        set trunk($b) [expr {-$k * $trunk_pitch}]
+    }
+    foreach net [lsort [array names channel_pins]] {
+        if {[info exists trunk($net)] || ![spans_channels $net]} continue
+        set k [free_slot [pin_mean $net]]
+        lappend trunk_slots $k
+        set trunk($net) [expr {$k * $trunk_pitch}]
+    }
+}
+
+# Pack each channel's nets onto tracks
+proc fits {track lo hi} {
+    global track_gap
+    foreach span $track {
+        lassign $span l h
+        if {!($hi + $track_gap <= $l || $lo >= $h + $track_gap)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc first_track {channel lo hi} {
+    global tracks
+    set index 0
+    foreach track $tracks($channel) {
+        if {[fits $track $lo $hi]} {
+            return $index
+        }
+        incr index
+    }
+    lappend tracks($channel) {}
+    return $index
+}
+
+proc put_track {channel net lo hi index} {
+    global tracks track_of
+    set track [lindex $tracks($channel) $index]
+    lappend track [list $lo $hi $net]
+    lset tracks($channel) $index $track
+    set track_of($channel,$net) [list $index $lo $hi]
+}
+
+proc assign_tracks {} {
+    global rows pairs channel_pins trunk tracks track_of
+    array unset tracks
+    array unset track_of
+    array set spans {}
+    foreach net [array names channel_pins] {
+        array unset xs
+        foreach entry $channel_pins($net) {
+            lassign $entry channel x
+            lappend xs($channel) $x
+        }
+        foreach channel [array names xs] {
+            set list $xs($channel)
+            if {[info exists trunk($net)]} {
+                lappend list $trunk($net)
+            } elseif {[llength $list] < 2} {
+                continue
+            }
+            set sorted [lsort -real $list]
+            lappend spans($channel) [list $net [lindex $sorted 0] [lindex $sorted end]]
+        }
+    }
+    foreach name $rows {
+        foreach side {A B} {
+            set channel $name.$side
+            set tracks($channel) {}
+            if {![info exists spans($channel)]} continue
+            array unset span
+            foreach entry $spans($channel) {
+                set span([lindex $entry 0]) [lrange $entry 1 2]
+            }
+
+            # pairs that share a channel take one track when they do not overlap
+            foreach {a b} $pairs {
+                if {![info exists span($a)] || ![info exists span($b)]} continue
+                lassign $span($a) alo ahi
+                lassign $span($b) blo bhi
+                set index [first_track $channel $alo $ahi]
+                if {[fits [lindex $tracks($channel) $index] $blo $bhi] && [fits [list [list $alo $ahi]] $blo $bhi]} {
+                    put_track $channel $a $alo $ahi $index
+                    put_track $channel $b $blo $bhi $index
+                } else {
+                    put_track $channel $a $alo $ahi $index
+                    put_track $channel $b $blo $bhi [first_track $channel $blo $bhi]
+                }
+                unset span($a) span($b)
+            }
+            set rest {}
+            foreach net [array names span] {
+                lappend rest [list $net {*}$span($net)]
+            }
+            foreach entry [lsort -real -index 1 $rest] {
+                lassign $entry net lo hi
+                put_track $channel $net $lo $hi [first_track $channel $lo $hi]
+            }
+        }
+    }
+}
+
+# Stack the rows and channels from the bottom
+proc place_bands {} {
+    global rows row_y row_height row_ring tracks track_pitch band_gap tap_size ring_y
+    set cursor 0.0
+    set ring_y(bottom) [expr {$cursor + $tap_size / 2.0}]
+    set cursor [expr {$cursor + $tap_size + 0.8}]
+    foreach name $rows {
+        if {$row_ring($name)} {
+            set ring_y(top) [expr {$cursor + 0.4 + $tap_size / 2.0}]
+            set cursor [expr {$cursor + 0.4 + $tap_size + 0.8}]
+        }
+        set count [llength $tracks($name.B)]
+        if {$count == 0} {
+            set y0 [expr {$cursor + 0.9}]
+        } else {
+            set y0 [expr {$cursor + 0.5 + ($count - 1) * $track_pitch + 1.1}]
+        }
+        set row_y($name) [grid $y0]
+        set top [expr {$row_y($name) + $row_height($name)}]
+        set count [llength $tracks($name.A)]
+        if {$count == 0} {
+            set cursor [expr {$top + 0.4 + $band_gap}]
+        } else {
+            set cursor [expr {$top + 0.7 + ($count - 1) * $track_pitch + 0.5 + $band_gap}]
+        }
+    }
+}
+
+proc track_y {channel index} {
+    global row_y row_height track_pitch
+    lassign [split $channel .] name side
+    if {$side eq "A"} {
+        return [grid [expr {$row_y($name) + $row_height($name) + 0.7 + $index * $track_pitch}]]
+    }
+    return [grid [expr {$row_y($name) - 1.1 - $index * $track_pitch}]]
+}
+
+# Contacts between metals
+proc via1_at {x y} {
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint_rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2_at {x y} {
+    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    paint_rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3_at {x y} {
+    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    paint_rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
+}
+
+# Substrate and well taps
+proc tap_at {x y well} {
+    global tap_size
+    set half [expr {$tap_size / 2.0}]
+    if {$well eq "p"} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    paint_rect $diffusion [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $tap_size}]
+    set yc [expr {$y + $half}]
+    paint_rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
+    paint_rect $contact [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    paint_rect mcon [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    paint_rect m1 [expr {$x - 0.145}] [expr {$yc - 0.18}] [expr {$x + 0.145}] [expr {$yc + 0.18}]
+}
+
+# Draw one device from the kit's generator as a cell, then place it
+proc device_cell {type w l nf} {
+    global model device_cells
+    set key $type,$w,$l,$nf
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+    set name cmp_device_[array size device_cells]
+    set device_cells($key) $name
+    load $name -silent
+    box values 0 0 0 0
+    set defaults [sky130::$model($type)_defaults]
+    set params [dict merge $defaults [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1]]
+    sky130::$model($type)_draw $params
+    load cmp_work -silent
+    return $name
+}
+
+proc draw_rows {} {
+    global rows row_elements row_x row_y row_kind row_height
+    foreach name $rows {
+        set y0 $row_y($name)
+        set xmin 1e9
+        set xmax -1e9
+        foreach element $row_elements($name) center $row_x($name) {
+            set half [expr {[element_width $element] / 2.0}]
+            set xmin [expr {min($xmin, $center - $half)}]
+            set xmax [expr {max($xmax, $center + $half)}]
+            if {[lindex $element 0] eq "tap"} {
+                tap_at $center $y0 $row_kind($name)
+                continue
+            }
+            lassign $element - - type w l nf
+            set cell [device_cell $type $w $l $nf]
+            set origin [grid [expr {$y0 - [diff_offset $type] + $w / 2.0}]]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent ${center}um ${origin}um
+        }
+        if {$row_kind($name) eq "p"} {
+            paint_rect nwell [expr {$xmin - 0.8}] [expr {$y0 - 0.75}] [expr {$xmax + 0.8}] [expr {$y0 + $row_height($name) + 0.4}]
+        }
+        puts "layout: row $name at y = $y0, x from [grid $xmin] to [grid $xmax]"
+    }
+}
+
+# Stubs from pins to tracks, then tracks and trunks
+proc draw_wires {} {
+    global pins row_y track_of trunk m1_stub m2_stub m3_width m4_width tracks
+    foreach pin $pins {
+        lassign $pin name side net x type w
+        set channel $name.$side
+        if {![info exists track_of($channel,$net)]} continue
+        set ty [track_y $channel [lindex $track_of($channel,$net) 0]]
+        if {$side eq "A"} {
+            if {$type eq "tap"} {
+                set ya [expr {$row_y($name) + 0.3}]
+            } else {
+                set ya [expr {$row_y($name) + $w - 0.18}]
+            }
+            via1_at $x $ya
+            paint_rect m2 [expr {$x - $m2_stub / 2}] $ya [expr {$x + $m2_stub / 2}] $ty
+            via2_at $x $ty
+        } else {
+            set yg [expr {$row_y($name) - [gate_drop $type]}]
+            paint_rect m1 [expr {$x - $m1_stub / 2}] $ty [expr {$x + $m1_stub / 2}] $yg
+            via1_at $x $ty
+            via2_at $x $ty
+        }
+    }
+    foreach key [array names track_of] {
+        lassign [split $key ,] channel net
+        lassign $track_of($key) index lo hi
+        set ty [track_y $channel $index]
+
+        # stretch short tracks to the minimum metal3 area
+        set middle [expr {($lo + $hi) / 2.0}]
+        set half [expr {max(($hi - $lo) / 2.0 + 0.21, 0.4)}]
+        paint_rect m3 [expr {$middle - $half}] [expr {$ty - $m3_width / 2}] [expr {$middle + $half}] [expr {$ty + $m3_width / 2}]
+    }
+}
+
+proc trunk_extent {net} {
+    global track_of
+    set ys {}
+    foreach key [array names track_of *,$net] {
+        lassign [split $key ,] channel
+        lappend ys [track_y $channel [lindex $track_of($key) 0]]
+    }
+    return $ys
+}
+
+proc draw_trunks {} {
+    global trunk m4_width ring_y
+    foreach net [array names trunk] {
+        set x $trunk($net)
+        set ys [trunk_extent $net]
+        foreach y $ys {
+            via3_at $x $y
+        }
+        if {$net eq "VSS"} {
+            lappend ys $ring_y(bottom)
+            via1_at $x $ring_y(bottom)
+            via2_at $x $ring_y(bottom)
+            via3_at $x $ring_y(bottom)
+            paint_rect m3 [expr {$x - 0.4}] [expr {$ring_y(bottom) - 0.165}] [expr {$x + 0.4}] [expr {$ring_y(bottom) + 0.165}]
+        }
+        set ys [lsort -real $ys]
+        paint_rect m4 [expr {$x - $m4_width / 2}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + $m4_width / 2}] [expr {[lindex $ys end] + 0.165}]
+    }
+}
+
+# Substrate ring around the rows below the ring band
+proc draw_ring {} {
+    global rows row_ring row_elements row_x ring_y ring_x tap_size
+    set extent 0.0
+    foreach name $rows {
+        if {$row_ring($name)} break
+        foreach element $row_elements($name) center $row_x($name) {
+            set extent [expr {max($extent, abs($center) + [element_width $element] / 2.0)}]
+        }
+    }
+    set ring_x [grid [expr {$extent + 2.0}]]
+    set half [expr {$tap_size / 2.0}]
+    set left [expr {-$ring_x}]
+    set right $ring_x
+    set bottom $ring_y(bottom)
+    set top $ring_y(top)
+    foreach {layer width} {psd 0.6 li 0.17 m1 0.33} {
+        set w [expr {$width / 2.0}]
+        paint_rect $layer [expr {$left - $w}] [expr {$bottom - $w}] [expr {$right + $w}] [expr {$bottom + $w}]
+        paint_rect $layer [expr {$left - $w}] [expr {$top - $w}] [expr {$right + $w}] [expr {$top + $w}]
+        paint_rect $layer [expr {$left - $w}] [expr {$bottom - $w}] [expr {$left + $w}] [expr {$top + $w}]
+        paint_rect $layer [expr {$right - $w}] [expr {$bottom - $w}] [expr {$right + $w}] [expr {$top + $w}]
+    }
+    foreach layer {psc mcon} {
+        paint_rect $layer [expr {$left + 0.4}] [expr {$bottom - 0.085}] [expr {$right - 0.4}] [expr {$bottom + 0.085}]
+        paint_rect $layer [expr {$left + 0.4}] [expr {$top - 0.085}] [expr {$right - 0.4}] [expr {$top + 0.085}]
+        paint_rect $layer [expr {$left - 0.085}] [expr {$bottom + 0.4}] [expr {$left + 0.085}] [expr {$top - 0.4}]
+        paint_rect $layer [expr {$right - 0.085}] [expr {$bottom + 0.4}] [expr {$right + 0.085}] [expr {$top - 0.4}]
+    }
+    puts "layout: guard ring from x = $left to $right, y = $bottom to $top"
+}
+
+# Port labels on each port's trunk
+proc draw_labels {} {
+    global ports trunk track_of
+    set index 0
+    foreach net $ports {
+        incr index
+        if {![info exists trunk($net)]} {
+            error "port $net has no trunk to label"
+        }
+        set ys [lsort -real [trunk_extent $net]]
+        set x $trunk($net)
+        set y [lindex $ys 0]
+        set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        label $net c metal4
+        select clear
+        select area label
+        port make $index
+        select clear
+    }
+}
+
+proc build_layout {} {
+    global cell_name out_dir trunk tracks rows
+    file mkdir $out_dir
+    load cmp_work -silent
+    place_rows
+    net_channels
+    choose_trunks
+    assign_tracks
+    place_bands
+    puts "layout: [array size trunk] trunks"
+    foreach name $rows {
+        puts "layout: $name has [llength $tracks($name.B)] gate tracks and [llength $tracks($name.A)] drain tracks"
+    }
+    draw_rows
+    draw_ring
+    draw_wires
+    draw_trunks
+    draw_labels
+
+    # flatten into the one cell that is extracted
+    flatten $cell_name
+    load $cell_name
+    select top cell
+    puts "layout: $cell_name bounding box [box values] (internal units)"
+    save $out_dir/$cell_name
+    gds write $out_dir/$cell_name.gds
+    puts "layout: wrote $out_dir/$cell_name.mag and $cell_name.gds"
+}
