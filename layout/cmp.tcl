@@ -177,7 +177,10 @@ proc logic_row {well} {
 row logic_n n [logic_row n] ring
 row logic_p p [logic_row p]
 
-# symmetric net pairs
+# supplies and symmetric net pairs
+set supplies {VSS VDD}
+set centered {TAIL}
+set report_nets {XP XN OUTP OUTN INP INN TAIL}
 set pairs {XP XN OUTP OUTN INP INN}
 foreach bit {H 0 1 2 3} {
     lappend pairs CP$bit CN$bit MP$bit MN$bit

@@ -119,13 +119,18 @@ proc free_slot {desired {mirror 0}} {
     error "no free trunk slot near $desired"
 }
 
+# Weigh every channel alike, so that a long finger array does not pull the trunk away
 proc pin_mean {net} {
     global channel_pins
-    set sum 0.0
+    array set xs {}
     foreach entry $channel_pins($net) {
-        set sum [expr {$sum + [lindex $entry 1]}]
+        lappend xs([lindex $entry 0]) [lindex $entry 1]
     }
-    return [expr {$sum / [llength $channel_pins($net)]}]
+    set sum 0.0
+    foreach channel [array names xs] {
+        set sum [expr {$sum + [tcl::mathop::+ {*}$xs($channel)] / [llength $xs($channel)]}]
+    }
+    return [expr {$sum / [array size xs]}]
 }
 
 proc spans_channels {net} {
@@ -137,11 +142,38 @@ proc spans_channels {net} {
     return [expr {[llength [lsort -unique $channels]] > 1}]
 }
 
-proc choose_trunks {} {
-    global pairs channel_pins trunk trunk_slots trunk_pitch
-    array unset trunk
+proc core_extent {} {
+    global rows row_ring row_elements row_x
+    set extent 0.0
+    foreach name $rows {
+        if {$row_ring($name)} break
+        foreach element $row_elements($name) center $row_x($name) {
+            set extent [expr {max($extent, abs($center) + [element_width $element] / 2.0)}]
+        }
+    }
+    return $extent
+}
 
-    # mirror pairs first, so that their slots stay symmetric
+proc choose_trunks {} {
+    global pairs supplies centered channel_pins trunk trunk_slots trunk_pitch ring_x
+    array unset trunk
+    set ring_x [grid [expr {[core_extent] + 2.0}]]
+
+    # supplies run down both sides of the core, inside the ring
+    set k [expr {int(floor(($ring_x - 1.0) / $trunk_pitch))}]
+    foreach net $supplies {
+        lappend trunk_slots $k [expr {-$k}]
+        set trunk($net) [list [expr {-$k * $trunk_pitch}] [expr {$k * $trunk_pitch}]]
+        incr k -2
+    }
+
+    # the common source takes the axis itself
+    foreach net $centered {
+        lappend trunk_slots 0
+        set trunk($net) 0.0
+    }
+
+    # mirror pairs next, so that their slots stay symmetric
     foreach {a b} $pairs {
         if {![info exists channel_pins($a)] || ![spans_channels $a]} continue
         set k [free_slot [pin_mean $a] 1]
@@ -204,7 +236,7 @@ proc assign_tracks {} {
         foreach channel [array names xs] {
             set list $xs($channel)
             if {[info exists trunk($net)]} {
-                lappend list $trunk($net)
+                lappend list {*}$trunk($net)
             } elseif {[llength $list] < 2} {
                 continue
             }
@@ -370,6 +402,14 @@ proc draw_rows {} {
 }
 
 # Stubs from pins to tracks, then tracks and trunks
+proc add_length {net layer length} {
+    global wire_length
+    if {![info exists wire_length($net,$layer)]} {
+        set wire_length($net,$layer) 0.0
+    }
+    set wire_length($net,$layer) [expr {$wire_length($net,$layer) + abs($length)}]
+}
+
 proc draw_wires {} {
     global pins row_y track_of trunk m1_stub m2_stub m3_width m4_width tracks
     foreach pin $pins {
@@ -385,10 +425,12 @@ proc draw_wires {} {
             }
             via1_at $x $ya
             paint_rect m2 [expr {$x - $m2_stub / 2}] $ya [expr {$x + $m2_stub / 2}] $ty
+            add_length $net m2 [expr {$ty - $ya}]
             via2_at $x $ty
         } else {
             set yg [expr {$row_y($name) - [gate_drop $type]}]
             paint_rect m1 [expr {$x - $m1_stub / 2}] $ty [expr {$x + $m1_stub / 2}] $yg
+            add_length $net m1 [expr {$yg - $ty}]
             via1_at $x $ty
             via2_at $x $ty
         }
@@ -401,6 +443,7 @@ proc draw_wires {} {
         # stretch short tracks to the minimum metal3 area
         set middle [expr {($lo + $hi) / 2.0}]
         set half [expr {max(($hi - $lo) / 2.0 + 0.21, 0.4)}]
+        add_length $net m3 [expr {$hi - $lo}]
         paint_rect m3 [expr {$middle - $half}] [expr {$ty - $m3_width / 2}] [expr {$middle + $half}] [expr {$ty + $m3_width / 2}]
     }
 }
@@ -415,37 +458,38 @@ proc trunk_extent {net} {
     return $ys
 }
 
+proc ring_stack {x y} {
+    via1_at $x $y
+    via2_at $x $y
+    via3_at $x $y
+    paint_rect m3 [expr {$x - 0.4}] [expr {$y - 0.165}] [expr {$x + 0.4}] [expr {$y + 0.165}]
+}
+
 proc draw_trunks {} {
-    global trunk m4_width ring_y
+    global trunk m4_width ring_y wire_length
     foreach net [array names trunk] {
-        set x $trunk($net)
-        set ys [trunk_extent $net]
-        foreach y $ys {
-            via3_at $x $y
+        foreach x $trunk($net) {
+            set ys [trunk_extent $net]
+            foreach y $ys {
+                via3_at $x $y
+            }
+            if {$net eq "VSS"} {
+                ring_stack $x $ring_y(bottom)
+                ring_stack $x $ring_y(top)
+                lappend ys $ring_y(bottom) $ring_y(top)
+            }
+            set ys [lsort -real $ys]
+            set low [lindex $ys 0]
+            set high [lindex $ys end]
+            paint_rect m4 [expr {$x - $m4_width / 2}] [expr {$low - 0.165}] [expr {$x + $m4_width / 2}] [expr {$high + 0.165}]
+            add_length $net m4 [expr {$high - $low}]
         }
-        if {$net eq "VSS"} {
-            lappend ys $ring_y(bottom)
-            via1_at $x $ring_y(bottom)
-            via2_at $x $ring_y(bottom)
-            via3_at $x $ring_y(bottom)
-            paint_rect m3 [expr {$x - 0.4}] [expr {$ring_y(bottom) - 0.165}] [expr {$x + 0.4}] [expr {$ring_y(bottom) + 0.165}]
-        }
-        set ys [lsort -real $ys]
-        paint_rect m4 [expr {$x - $m4_width / 2}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + $m4_width / 2}] [expr {[lindex $ys end] + 0.165}]
     }
 }
 
 # Substrate ring around the rows below the ring band
 proc draw_ring {} {
-    global rows row_ring row_elements row_x ring_y ring_x tap_size
-    set extent 0.0
-    foreach name $rows {
-        if {$row_ring($name)} break
-        foreach element $row_elements($name) center $row_x($name) {
-            set extent [expr {max($extent, abs($center) + [element_width $element] / 2.0)}]
-        }
-    }
-    set ring_x [grid [expr {$extent + 2.0}]]
+    global ring_y ring_x tap_size
     set half [expr {$tap_size / 2.0}]
     set left [expr {-$ring_x}]
     set right $ring_x
@@ -477,7 +521,7 @@ proc draw_labels {} {
             error "port $net has no trunk to label"
         }
         set ys [lsort -real [trunk_extent $net]]
-        set x $trunk($net)
+        set x [lindex $trunk($net) 0]
         set y [lindex $ys 0]
         set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         label $net c metal4
@@ -489,7 +533,7 @@ proc draw_labels {} {
 }
 
 proc build_layout {} {
-    global cell_name out_dir trunk tracks rows
+    global cell_name out_dir trunk tracks rows report_nets wire_length
     file mkdir $out_dir
     load cmp_work -silent
     place_rows
@@ -506,6 +550,15 @@ proc build_layout {} {
     draw_wires
     draw_trunks
     draw_labels
+    foreach net $report_nets {
+        set line "layout: $net wiring"
+        foreach layer {m1 m2 m3 m4} {
+            if {[info exists wire_length($net,$layer)]} {
+                append line [format " %s %.2f um" $layer $wire_length($net,$layer)]
+            }
+        }
+        puts $line
+    }
 
     # flatten into the one cell that is extracted
     flatten $cell_name
