@@ -44,7 +44,7 @@ set device_gap 0.6
 set tap_size 0.6
 set track_pitch 0.7
 set trunk_pitch 0.8
-set track_gap 1.2
+set track_gap 0.4
 set band_gap 0.4
 set m1_stub 0.2
 set m2_stub 0.2
@@ -180,8 +180,10 @@ row logic_p p [logic_row p]
 # supplies and symmetric net pairs
 set supplies {VSS VDD}
 set centered {TAIL}
+set balanced {CLK}
+set guarded {XP XN}
 set report_nets {XP XN OUTP OUTN INP INN TAIL}
-set pairs {XP XN OUTP OUTN INP INN}
+set pairs {XP XN OUTP OUTN INP INN BELOW BELOWN FIRE FIREN NS NR}
 foreach bit {H 0 1 2 3} {
     lappend pairs CP$bit CN$bit MP$bit MN$bit
 }

@@ -155,7 +155,7 @@ proc core_extent {} {
 }
 
 proc choose_trunks {} {
-    global pairs supplies centered channel_pins trunk trunk_slots trunk_pitch ring_x
+    global pairs guarded supplies centered balanced channel_pins trunk trunk_slots trunk_pitch ring_x
     array unset trunk
     set ring_x [grid [expr {[core_extent] + 2.0}]]
 
@@ -165,6 +165,13 @@ proc choose_trunks {} {
         lappend trunk_slots $k [expr {-$k}]
         set trunk($net) [list [expr {-$k * $trunk_pitch}] [expr {$k * $trunk_pitch}]]
         incr k -2
+    }
+
+    # the clock runs down both sides of the axis
+    foreach net $balanced {
+        set k [free_slot 0 1]
+        lappend trunk_slots $k [expr {-$k}]
+        set trunk($net) [list [expr {-$k * $trunk_pitch}] [expr {$k * $trunk_pitch}]]
     }
 
     # the common source takes the axis itself
@@ -178,6 +185,13 @@ proc choose_trunks {} {
         if {![info exists channel_pins($a)] || ![spans_channels $a]} continue
         set k [free_slot [pin_mean $a] 1]
         lappend trunk_slots $k [expr {-$k}]
+
+        # keep other trunks off both sides of a guarded pair
+        if {$a in $guarded} {
+            foreach side {-1 1} {
+                lappend trunk_slots [expr {$k + $side}] [expr {-$k + $side}]
+            }
+        }
         set trunk($a) [expr {$k * $trunk_pitch}]
         set trunk($b) [expr {-$k * $trunk_pitch}]
     }
@@ -190,10 +204,17 @@ proc choose_trunks {} {
 }
 
 # Pack each channel's nets onto tracks
+proc drawn_span {lo hi} {
+    set middle [expr {($lo + $hi) / 2.0}]
+    set half [expr {max(($hi - $lo) / 2.0 + 0.21, 0.4)}]
+    return [list [expr {$middle - $half}] [expr {$middle + $half}]]
+}
+
 proc fits {track lo hi} {
     global track_gap
+    lassign [drawn_span $lo $hi] lo hi
     foreach span $track {
-        lassign $span l h
+        lassign [drawn_span {*}[lrange $span 0 1]] l h
         if {!($hi + $track_gap <= $l || $lo >= $h + $track_gap)} {
             return 0
         }
@@ -201,17 +222,34 @@ proc fits {track lo hi} {
     return 1
 }
 
+proc track_at {channel index} {
+    global tracks
+    while {[llength $tracks($channel)] <= $index} {
+        lappend tracks($channel) {}
+    }
+    return [lindex $tracks($channel) $index]
+}
+
 proc first_track {channel lo hi} {
     global tracks
     set index 0
-    foreach track $tracks($channel) {
-        if {[fits $track $lo $hi]} {
-            return $index
+    while {![fits [track_at $channel $index] $lo $hi]} {
+        incr index
+    }
+    return $index
+}
+
+# A pair shares one track, or else takes two neighbouring tracks
+proc pair_tracks {channel alo ahi blo bhi} {
+    set share [fits [list [list $alo $ahi]] $blo $bhi]
+    set index 0
+    while 1 {
+        set next [expr {$share ? $index : $index + 1}]
+        if {[fits [track_at $channel $index] $alo $ahi] && [fits [track_at $channel $next] $blo $bhi]} {
+            return [list $index $next]
         }
         incr index
     }
-    lappend tracks($channel) {}
-    return $index
 }
 
 proc put_track {channel net lo hi index} {
@@ -259,14 +297,9 @@ proc assign_tracks {} {
                 if {![info exists span($a)] || ![info exists span($b)]} continue
                 lassign $span($a) alo ahi
                 lassign $span($b) blo bhi
-                set index [first_track $channel $alo $ahi]
-                if {[fits [lindex $tracks($channel) $index] $blo $bhi] && [fits [list [list $alo $ahi]] $blo $bhi]} {
-                    put_track $channel $a $alo $ahi $index
-                    put_track $channel $b $blo $bhi $index
-                } else {
-                    put_track $channel $a $alo $ahi $index
-                    put_track $channel $b $blo $bhi [first_track $channel $blo $bhi]
-                }
+                lassign [pair_tracks $channel $alo $ahi $blo $bhi] first second
+                put_track $channel $a $alo $ahi $first
+                put_track $channel $b $blo $bhi $second
                 unset span($a) span($b)
             }
             set rest {}
@@ -441,10 +474,9 @@ proc draw_wires {} {
         set ty [track_y $channel $index]
 
         # stretch short tracks to the minimum metal3 area
-        set middle [expr {($lo + $hi) / 2.0}]
-        set half [expr {max(($hi - $lo) / 2.0 + 0.21, 0.4)}]
+        lassign [drawn_span $lo $hi] left right
         add_length $net m3 [expr {$hi - $lo}]
-        paint_rect m3 [expr {$middle - $half}] [expr {$ty - $m3_width / 2}] [expr {$middle + $half}] [expr {$ty + $m3_width / 2}]
+        paint_rect m3 $left [expr {$ty - $m3_width / 2}] $right [expr {$ty + $m3_width / 2}]
     }
 }
 
