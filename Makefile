@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist check test sim record clean layout
+.PHONY: all netlist check test sim record clean layout layout-plot
 
 include rtl/rtl.mk
 
@@ -66,3 +66,7 @@ build/layout/cmp.mag: layout/cmp.tcl layout/route.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null
 	@test -f $@ || { echo "layout: no $@ written"; exit 1; }
+
+# plot the drawn core for the documentation
+layout-plot: build/layout/cmp.mag layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/cmp.gds doc/cmp_layout.png 800
