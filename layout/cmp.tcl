@@ -21,11 +21,22 @@ set cap_w(1) 1.68
 set cap_w(2) 3.36
 set cap_w(3) 6.72
 
-# logic sizes (um), trim decoder, latch and FIRE
+# logic sizes (um), trim decoder and latch
 set logic_n_w 0.42
 set logic_n_l 0.15
 set logic_p_w 0.42
 set logic_p_l 0.15
+
+# FIRE and its mirror, input inverter, NOR, buffer and driver (um)
+set fire_l 0.15
+set fire_in_n_w 0.42
+set fire_in_p_w 1.0
+set fire_nor_n_w 0.42
+set fire_nor_p_w 0.84
+set fire_buffer_n_w 0.42
+set fire_buffer_p_w 0.84
+set fire_driver_n_w 1.0
+set fire_driver_p_w 2.0
 
 # output and ports
 set cell_name cmp
@@ -117,6 +128,41 @@ proc logic_pair {well} {
     }
     return [list p $logic_p_w $logic_p_l VDD]
 }
+# FIRE is NOR(OUTP, !OUTN) behind two inverters, and ABOVE mirrors it
+proc fire_half {well side} {
+    global fire_l fire_in_n_w fire_in_p_w fire_nor_n_w fire_nor_p_w
+    global fire_buffer_n_w fire_buffer_p_w fire_driver_n_w fire_driver_p_w
+    if {$side eq "left"} {
+        lassign {OUTP OUTN OUTNB FS FIREX FIREB FIRE} near far inverted stack nor buffer out
+    } else {
+        lassign {OUTN OUTP OUTPB AS ABOVEX ABOVEB ABOVE} near far inverted stack nor buffer out
+    }
+    if {$well eq "n"} {
+        set elements [list \
+            [list dev - n $fire_driver_n_w $fire_l 1 $out $buffer VSS] \
+            [list dev - n $fire_buffer_n_w $fire_l 1 $buffer $nor VSS] \
+            [list dev - n $fire_nor_n_w $fire_l 1 VSS $inverted $nor] \
+            [list dev - n $fire_nor_n_w $fire_l 1 $nor $near VSS] \
+            [list dev - n $fire_in_n_w $fire_l 1 $inverted $far VSS]]
+    } else {
+        set elements [list \
+            [list dev - p $fire_driver_p_w $fire_l 1 $out $buffer VDD] \
+            [list dev - p $fire_buffer_p_w $fire_l 1 $buffer $nor VDD] \
+            [list dev - p $fire_nor_p_w $fire_l 1 $nor $near $stack] \
+            [list dev - p $fire_nor_p_w $fire_l 1 $stack $inverted VDD] \
+            [list dev - p $fire_in_p_w $fire_l 1 $inverted $far VDD]]
+    }
+    if {$side eq "left"} {
+        return $elements
+    }
+    set mirrored {}
+    foreach element [lreverse $elements] {
+        lassign $element kind name type w l nf left gate right
+        lappend mirrored [list $kind $name $type $w $l $nf $right $gate $left]
+    }
+    return $mirrored
+}
+
 proc logic_row {well} {
     lassign [logic_pair $well] type w l rail
     set inverters {}
@@ -140,23 +186,21 @@ proc logic_row {well} {
     }
     lappend elements $tap
 
-    # inverters, latch and FIRE
-    lappend elements {*}[lrange $inverters 0 5]
+    # inverters, FIRE, latch and the mirror of FIRE
+    lappend elements {*}[lrange $inverters 0 5] $tap
+    lappend elements {*}[fire_half $well left]
     if {$well eq "n"} {
-        lappend elements [list dev - $type $w $l 1 FIRE OUTP VSS]
         lappend elements [list dev - $type $w $l 1 BELOW OUTP NS]
-        lappend elements [list dev - $type $w $l 1 NS BELOWN VSS]
+        lappend elements [list dev - $type $w $l 1 NS BELOWN VSS] $tap
         lappend elements [list dev - $type $w $l 1 VSS BELOW NR]
         lappend elements [list dev - $type $w $l 1 NR OUTN BELOWN]
-        lappend elements [list dev - $type $w $l 1 VSS OUTN FIREN]
     } else {
-        lappend elements [list dev - $type $w $l 1 FIRE OUTP VDD]
         lappend elements [list dev - $type $w $l 1 BELOW OUTP VDD]
-        lappend elements [list dev - $type $w $l 1 VDD BELOWN BELOW]
+        lappend elements [list dev - $type $w $l 1 VDD BELOWN BELOW] $tap
         lappend elements [list dev - $type $w $l 1 BELOWN BELOW VDD]
         lappend elements [list dev - $type $w $l 1 VDD OUTN BELOWN]
-        lappend elements [list dev - $type $w $l 1 VDD OUTN FIREN]
     }
+    lappend elements {*}[fire_half $well right] $tap
     lappend elements {*}[lrange $inverters 6 end]
     lappend elements $tap
 
@@ -183,7 +227,7 @@ set centered {TAIL}
 set balanced {CLK}
 set guarded {XP XN}
 set report_nets {XP XN OUTP OUTN INP INN TAIL}
-set pairs {XP XN OUTP OUTN INP INN BELOW BELOWN FIRE FIREN NS NR}
+set pairs {XP XN OUTP OUTN INP INN BELOW BELOWN NS NR OUTNB OUTPB FS AS FIREX ABOVEX FIREB ABOVEB FIRE ABOVE}
 foreach bit {H 0 1 2 3} {
     lappend pairs CP$bit CN$bit MP$bit MN$bit
 }
