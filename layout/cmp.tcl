@@ -132,10 +132,11 @@ proc logic_pair {well} {
 proc fire_half {well side} {
     global fire_l fire_in_n_w fire_in_p_w fire_nor_n_w fire_nor_p_w
     global fire_buffer_n_w fire_buffer_p_w fire_driver_n_w fire_driver_p_w
+    # each half inverts its own output for the other half, so that OUTP stays left and OUTN right
     if {$side eq "left"} {
-        lassign {OUTP OUTN OUTNB FS FIREX FIREB FIRE} near far inverted stack nor buffer out
+        lassign {OUTP OUTNB OUTPB FS FIREX FIREB FIRE} near inverted own stack nor buffer out
     } else {
-        lassign {OUTN OUTP OUTPB AS ABOVEX ABOVEB ABOVE} near far inverted stack nor buffer out
+        lassign {OUTN OUTPB OUTNB AS ABOVEX ABOVEB ABOVE} near inverted own stack nor buffer out
     }
     if {$well eq "n"} {
         set elements [list \
@@ -143,14 +144,14 @@ proc fire_half {well side} {
             [list dev - n $fire_buffer_n_w $fire_l 1 $buffer $nor VSS] \
             [list dev - n $fire_nor_n_w $fire_l 1 VSS $inverted $nor] \
             [list dev - n $fire_nor_n_w $fire_l 1 $nor $near VSS] \
-            [list dev - n $fire_in_n_w $fire_l 1 $inverted $far VSS]]
+            [list dev - n $fire_in_n_w $fire_l 1 $own $near VSS]]
     } else {
         set elements [list \
             [list dev - p $fire_driver_p_w $fire_l 1 $out $buffer VDD] \
             [list dev - p $fire_buffer_p_w $fire_l 1 $buffer $nor VDD] \
             [list dev - p $fire_nor_p_w $fire_l 1 $nor $near $stack] \
             [list dev - p $fire_nor_p_w $fire_l 1 $stack $inverted VDD] \
-            [list dev - p $fire_in_p_w $fire_l 1 $inverted $far VDD]]
+            [list dev - p $fire_in_p_w $fire_l 1 $own $near VDD]]
     }
     if {$side eq "left"} {
         return $elements

@@ -265,6 +265,7 @@ proc assign_tracks {} {
     array unset tracks
     array unset track_of
     array set spans {}
+    array set crossings {}
     foreach net [array names channel_pins] {
         array unset xs
         foreach entry $channel_pins($net) {
@@ -298,6 +299,13 @@ proc assign_tracks {} {
                 lassign $span($a) alo ahi
                 lassign $span($b) blo bhi
                 lassign [pair_tracks $channel $alo $ahi $blo $bhi] first second
+
+                # alternate which net of a crossing pair takes the inner track, so that stubs even out
+                if {$first != $second} {
+                    if {[incr crossings($a)] % 2 == 0} {
+                        lassign [list $second $first] first second
+                    }
+                }
                 put_track $channel $a $alo $ahi $first
                 put_track $channel $b $blo $bhi $second
                 unset span($a) span($b)
