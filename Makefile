@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 include rtl/rtl.mk
 
-all: netlist rtl build/save/weirboost.spice
+all: netlist rtl build/save/weirboost.spice build/layout/cmp.mag
 
 # netlist the leaf schematics
 netlist: $(NETLISTS)

@@ -70,36 +70,36 @@ set quarter_w [expr {$tail_w / 4.0}]
 set input_dummy [list dev - nlvt $half_w $input_l 1 VSS VSS VSS]
 row quad_a n [list \
     {tap VSS} $input_dummy \
-    [list dev xa1 nlvt $half_w $input_l 1 XP INP TAIL] \
-    [list dev xt1 nlvt $quarter_w $tail_l 1 TAIL CLK VSS] \
-    [list dev xt2 nlvt $quarter_w $tail_l 1 VSS CLK TAIL] \
-    [list dev xb1 nlvt $half_w $input_l 1 TAIL INN XN] \
+    [list dev m2a nlvt $half_w $input_l 1 XP INP TAIL] \
+    [list dev m1a nlvt $quarter_w $tail_l 1 TAIL CLK VSS] \
+    [list dev m1b nlvt $quarter_w $tail_l 1 VSS CLK TAIL] \
+    [list dev m3a nlvt $half_w $input_l 1 TAIL INN XN] \
     $input_dummy {tap VSS}]
 row quad_b n [list \
     {tap VSS} $input_dummy \
-    [list dev xb2 nlvt $half_w $input_l 1 XN INN TAIL] \
-    [list dev xt3 nlvt $quarter_w $tail_l 1 TAIL CLK VSS] \
-    [list dev xt4 nlvt $quarter_w $tail_l 1 VSS CLK TAIL] \
-    [list dev xa2 nlvt $half_w $input_l 1 TAIL INP XP] \
+    [list dev m3b nlvt $half_w $input_l 1 XN INN TAIL] \
+    [list dev m1c nlvt $quarter_w $tail_l 1 TAIL CLK VSS] \
+    [list dev m1d nlvt $quarter_w $tail_l 1 VSS CLK TAIL] \
+    [list dev m2b nlvt $half_w $input_l 1 TAIL INP XP] \
     $input_dummy {tap VSS}]
 
 # cross-coupled NMOS with dummies
 set cross_dummy [list dev - nlvt $cross_n_w $cross_n_l 1 VSS VSS VSS]
 row cross_n n [list \
     {tap VSS} $cross_dummy \
-    [list dev xm3 nlvt $cross_n_w $cross_n_l 1 XP OUTP OUTN] \
-    [list dev xm4 nlvt $cross_n_w $cross_n_l 1 OUTP OUTN XN] \
+    [list dev m4 nlvt $cross_n_w $cross_n_l 1 XP OUTP OUTN] \
+    [list dev m5 nlvt $cross_n_w $cross_n_l 1 OUTP OUTN XN] \
     $cross_dummy {tap VSS}]
 
 # cross-coupled PMOS and reset switches
 row cross_p p [list \
     {tap VDD} \
-    [list dev xm9 p $reset_w $reset_l 1 VDD CLK XP] \
-    [list dev xm7 p $reset_w $reset_l 1 OUTN CLK VDD] \
-    [list dev xm5 plvt $cross_p_w $cross_p_l 1 VDD OUTP OUTN] \
-    [list dev xm6 plvt $cross_p_w $cross_p_l 1 OUTP OUTN VDD] \
-    [list dev xm8 p $reset_w $reset_l 1 VDD CLK OUTP] \
-    [list dev xm10 p $reset_w $reset_l 1 XN CLK VDD] \
+    [list dev m10 p $reset_w $reset_l 1 VDD CLK XP] \
+    [list dev m8 p $reset_w $reset_l 1 OUTN CLK VDD] \
+    [list dev m6 plvt $cross_p_w $cross_p_l 1 VDD OUTP OUTN] \
+    [list dev m7 plvt $cross_p_w $cross_p_l 1 OUTP OUTN VDD] \
+    [list dev m9 p $reset_w $reset_l 1 VDD CLK OUTP] \
+    [list dev m11 p $reset_w $reset_l 1 XN CLK VDD] \
     {tap VDD}]
 
 # trim capacitors, mirrored about the axis

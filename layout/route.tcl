@@ -24,7 +24,7 @@ proc row {name kind elements {ring ""}} {
     set row_ring($name) [expr {$ring eq "ring"}]
 }
 
-# Geometry of the kit's MOS generator with the gate contact below the diffusion
+# offsets of the PDK's MOS drawing, gate contact below
 proc diff_offset {type} {
     return [expr {[string index $type 0] eq "p" ? 0.18 : 0.155}]
 }
@@ -50,7 +50,7 @@ proc element_height {element} {
     return [lindex $element 3]
 }
 
-# Place rows in x and collect pins
+# place rows in x and collect pins
 proc place_rows {} {
     global rows row_elements row_x row_height device_gap pins
     set pins {}
@@ -94,7 +94,7 @@ proc add_pins {name element center} {
     }
 }
 
-# Give every net that spans channels a vertical trunk on its own slot
+# give each net that spans channels a trunk
 proc net_channels {} {
     global pins channel_pins
     array unset channel_pins
@@ -119,7 +119,7 @@ proc free_slot {desired {mirror 0}} {
     error "no free trunk slot near $desired"
 }
 
-# Weigh every channel alike, so that a long finger array does not pull the trunk away
+# Weigh every channel alike, so that a long finger array does not pull the trunk away.
 proc pin_mean {net} {
     global channel_pins
     array set xs {}
@@ -159,7 +159,7 @@ proc choose_trunks {} {
     array unset trunk
     set ring_x [grid [expr {[core_extent] + 2.0}]]
 
-    # supplies run down both sides of the core, inside the ring
+    # run the supplies down both core edges
     set k [expr {int(floor(($ring_x - 1.0) / $trunk_pitch))}]
     foreach net $supplies {
         lappend trunk_slots $k [expr {-$k}]
@@ -167,26 +167,26 @@ proc choose_trunks {} {
         incr k -2
     }
 
-    # the clock runs down both sides of the axis
+    # run the clock down both sides
     foreach net $balanced {
         set k [free_slot 0 1]
         lappend trunk_slots $k [expr {-$k}]
         set trunk($net) [list [expr {-$k * $trunk_pitch}] [expr {$k * $trunk_pitch}]]
     }
 
-    # the common source takes the axis itself
+    # put the common source on the axis
     foreach net $centered {
         lappend trunk_slots 0
         set trunk($net) 0.0
     }
 
-    # mirror pairs next, so that their slots stay symmetric
+    # give mirror pairs mirrored slots
     foreach {a b} $pairs {
         if {![info exists channel_pins($a)] || ![spans_channels $a]} continue
         set k [free_slot [pin_mean $a] 1]
         lappend trunk_slots $k [expr {-$k}]
 
-        # keep other trunks off both sides of a guarded pair
+        # keep guarded neighbours free
         if {$a in $guarded} {
             foreach side {-1 1} {
                 lappend trunk_slots [expr {$k + $side}] [expr {-$k + $side}]
@@ -203,7 +203,7 @@ proc choose_trunks {} {
     }
 }
 
-# Pack each channel's nets onto tracks
+# pack channel nets onto tracks
 proc drawn_span {lo hi} {
     set middle [expr {($lo + $hi) / 2.0}]
     set half [expr {max(($hi - $lo) / 2.0 + 0.21, 0.4)}]
@@ -239,7 +239,7 @@ proc first_track {channel lo hi} {
     return $index
 }
 
-# A pair shares one track, or else takes two neighbouring tracks
+# share one track or take two neighbours
 proc pair_tracks {channel alo ahi blo bhi} {
     set share [fits [list [list $alo $ahi]] $blo $bhi]
     set index 0
@@ -293,14 +293,14 @@ proc assign_tracks {} {
                 set span([lindex $entry 0]) [lrange $entry 1 2]
             }
 
-            # pairs that share a channel take one track when they do not overlap
+            # place pairs before other nets
             foreach {a b} $pairs {
                 if {![info exists span($a)] || ![info exists span($b)]} continue
                 lassign $span($a) alo ahi
                 lassign $span($b) blo bhi
                 lassign [pair_tracks $channel $alo $ahi $blo $bhi] first second
 
-                # alternate which net of a crossing pair takes the inner track, so that stubs even out
+                # Alternate which net of a crossing pair takes the inner track, so that their stubs even out.
                 if {$first != $second} {
                     if {[incr crossings($a)] % 2 == 0} {
                         lassign [list $second $first] first second
@@ -322,7 +322,7 @@ proc assign_tracks {} {
     }
 }
 
-# Stack the rows and channels from the bottom
+# stack rows and channels from the bottom
 proc place_bands {} {
     global rows row_y row_height row_ring tracks track_pitch band_gap tap_size ring_y
     set cursor 0.0
@@ -359,7 +359,7 @@ proc track_y {channel index} {
     return [grid [expr {$row_y($name) - 1.1 - $index * $track_pitch}]]
 }
 
-# Contacts between metals
+# draw vias between metals
 proc via1_at {x y} {
     paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -378,7 +378,7 @@ proc via3_at {x y} {
     paint_rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
 }
 
-# Substrate and well taps
+# draw substrate and well taps
 proc tap_at {x y well} {
     global tap_size
     set half [expr {$tap_size / 2.0}]
@@ -397,7 +397,7 @@ proc tap_at {x y well} {
     paint_rect m1 [expr {$x - 0.145}] [expr {$yc - 0.18}] [expr {$x + 0.145}] [expr {$yc + 0.18}]
 }
 
-# Draw one device from the kit's generator as a cell, then place it
+# draw a PDK device as a cell and place it
 proc device_cell {type w l nf} {
     global model device_cells
     set key $type,$w,$l,$nf
@@ -442,7 +442,7 @@ proc draw_rows {} {
     }
 }
 
-# Stubs from pins to tracks, then tracks and trunks
+# draw stubs from pins to tracks
 proc add_length {net layer length} {
     global wire_length
     if {![info exists wire_length($net,$layer)]} {
@@ -527,7 +527,7 @@ proc draw_trunks {} {
     }
 }
 
-# Substrate ring around the rows below the ring band
+# draw the substrate ring around the core
 proc draw_ring {} {
     global ring_y ring_x tap_size
     set half [expr {$tap_size / 2.0}]
@@ -551,7 +551,7 @@ proc draw_ring {} {
     puts "layout: guard ring from x = $left to $right, y = $bottom to $top"
 }
 
-# Port labels on each port's trunk
+# label ports on their trunks
 proc draw_labels {} {
     global ports trunk track_of
     set index 0
@@ -600,7 +600,7 @@ proc build_layout {} {
         puts $line
     }
 
-    # flatten into the one cell that is extracted
+    # flatten into the extracted cell
     flatten $cell_name
     load $cell_name
     select top cell

@@ -38,3 +38,4 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 
 - First cut: 4.34 mV at tt, 4.18 mV at ss_cold and 10.9 mV at ff_hot over 30 samples (`cmp_trim` on the first comparator, schematic).
 - FB switch made NMOS-only in `calsw`, which also carries the offset measurement at vreg: 3.32 mV at tt and 4.10 mV at ss_cold (`signoff sim signoff/weirboost.toml cmp_trim --corner C --samples 30`, schematic). ff_hot was not rerun.
+- Drawn core, extracted (layout/cmp.tcl, capacitor fingers of 0.84 µm, input quad): 0.04 to 2.38 mV at tt over 30 samples (`signoff sim signoff/cmp.toml cmp_trim --corner tt --samples 30 -j 1`). ss_cold and ff_hot were not run on the extracted core.

@@ -1,0 +1,70 @@
+# Comparator core layout
+
+The comparator core `cmp` (StrongARM sense amplifier, signed trim array, set-reset latch and FIRE) is one flat Magic cell drawn by `layout/cmp.tcl`. Every transistor is placed by the PDK's own Magic device procedure for its model, and every wire is drawn by the script as an explicit rectangle. No router or generator library is used. You build the cell with `make layout`, which writes build/layout/cmp.mag and build/layout/cmp.gds.
+
+![Drawn comparator core](cmp_layout.png)
+
+The plot shows the drawn layout written by `make layout`, and it is made by `make layout-plot` (`layout/plot.py` with KLayout's Python module).
+
+## Floorplan
+
+Devices stand in horizontal rows, with the gate contact below each device and the source and drain contacts above. The cell is mirror-symmetric about the vertical axis at x = 0 wherever the circuit is. Rows are listed from the bottom.
+
+| Row | Devices | Well |
+|---|---|---|
+| quad_a | input halves A (M2) and B (M3), two tail quarters (M1), one dummy at each end | substrate |
+| quad_b | the same in the order B, tail, tail, A | substrate |
+| cross_n | cross-coupled NMOS M4 and M5, one dummy at each end | substrate |
+| cross_p | reset switches M10, M8, cross-coupled PMOS M6, M7, reset switches M9, M11 | N-well |
+| caps | P trim array on the left, N trim array on the right, one dummy at each end | substrate, thick oxide |
+| logic_n | select gates of the P array, trim inverters, FIRE, latch, mirror of FIRE, trim inverters, select gates of the N array | substrate |
+| logic_p | PMOS of the same gates in the same columns | N-well |
+
+A P+ guard ring surrounds the five rows of the analog core and is tied to VSS at both supply trunks. The logic rows sit above the ring, with substrate and well taps at their ends and between blocks so that no diffusion is more than 15 µm from a tap.
+
+## Wiring
+
+Each row has a gate channel below it and a drain channel above it. A gate is brought down on metal1 and a source or drain up on metal2, each to a horizontal metal3 track of its net in that channel. A net that reaches more than one channel gets a vertical metal4 trunk at 0.8 µm pitch, with a via3 on each of its tracks. Two nets share a track when their drawn extents are at least 0.4 µm apart.
+
+VSS and VDD each run down two trunks just inside the guard ring, mirrored about the axis, and cross every channel as a full-width track. CLK also runs down two mirrored trunks, one on each side of the axis. TAIL takes the axis itself.
+
+## Matching
+
+The input pair is a cross-coupled quad. Each input device is split into two halves of W = 2 µm, placed diagonally (A B in quad_a, B A in quad_b), and the tail is split into four quarters of W = 1 µm in the middle of the two rows. Dummies of the input size close both rows, and dummies of the cross-coupled size close cross_n. Every dummy has gate, source and drain on VSS, so LVS drops it.
+
+The trim capacitors are drawn as unit fingers of W = 0.84 µm and L = 0.7 µm (CPH and CNH as one finger of 0.42 µm), so the binary weights are 1, 2, 4 and 8 fingers. The N array is the mirror image of the P array, with the largest capacitor outermost and a dummy finger at each end.
+
+Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE nets, and CPx, CNx, MPx, MNx) get trunks at mirrored slots. In a channel where the two do not overlap they share one track, otherwise they take two neighbouring tracks, and the inner track alternates between them from one crossing to the next. The slots next to the XP and XN trunks are kept free of other nets. XP and XN must cross once, in the drain channel of quad_b, which leaves 0.7 µm more metal2 on XN. The script prints the wiring of the matched nets by layer.
+
+| Net | metal1 (µm) | metal2 (µm) | metal3 (µm) | metal4 (µm) | Extracted wiring (fF) |
+|---|---|---|---|---|---|
+| XP | 13.20 | 4.10 | 27.08 | 25.50 | 16.69 |
+| XN | 13.20 | 4.80 | 27.08 | 25.50 | 17.06 |
+| OUTP | 6.42 | 6.72 | 16.39 | 42.94 | 13.56 |
+| OUTN | 6.42 | 6.02 | 16.39 | 42.94 | 13.23 |
+
+## Checks
+
+You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp` (the match and the extracted netlist, in seconds) and `signoff run signoff/cmp.toml --only drc,lvs`. The calibration switch `calsw` is listed in signoff/cmp.toml without a layout, because the trim bench needs it and it is not part of the drawn core.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS against build/xschem/cmp.spice | 113 devices and 13 ports match |
+| Area (cmp.area_um2) | 4930 µm² |
+| Wiring capacitance (cmp.wiring_fF) | 454 fF, capacitance only |
+
+The trim search was run on the extracted core, with the schematic of `calsw`, by `signoff sim signoff/cmp.toml cmp_trim --corner tt --samples 30 -j 1 --out build/signoff/cmp_tt30`.
+
+| Figure at tt, 30 mismatch samples, extracted core | Range |
+|---|---|
+| Offset before trim | 0.23 to 12.11 mV (sigma 3.33 mV) |
+| Offset after trim (offset_trimmed, at most 4 mV) | 0.04 to 2.38 mV |
+| Trim step at vreg | 1.70 to 1.92 mV |
+| Supply current | 0.83 to 0.96 µA |
+
+The extracted netlist holds the fingers as separate devices (input halves, tail quarters and capacitor fingers), so each one gets its own mismatch draw in simulation. LVS merges them before it compares sizes.
+
+## Planted fault
+
+tests/faults/trim_array_on_xp.patch draws the gates of the N trim array on XP instead of XN, a slip of one net name in the row list. The [[fault]] entry in signoff/cmp.toml rebuilds the cell with `make layout`, and item `lvs:cmp` must fail on it.
