@@ -38,3 +38,8 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 
 - First cut: 4.34 mV at tt, 4.18 mV at ss_cold and 10.9 mV at ff_hot over 30 samples (`cmp_trim` on the first comparator, schematic).
 - FB switch made NMOS-only in `calsw`, which also carries the offset measurement at vreg: 3.32 mV at tt and 4.10 mV at ss_cold (`signoff sim signoff/weirboost.toml cmp_trim --corner C --samples 30`, schematic). ff_hot was not rerun.
+- Reproduced before the changes below: 7.07 mV at ff_hot, 9 of 30 samples over 4 mV, offset moving by -3.9 to +3.0 mV between 1.05 V and the rail (`signoff sim signoff/weirboost.toml cmp_trim --corner ff_hot --samples 30 -j 1`, schematic).
+- Regenerative pair enlarged (NMOS W = 2, L = 0.5, PMOS W = 2, L = 1), trim still on XP and XN: 4.41 mV at ff_hot, worst of samples 1, 4, 11, 14, 18, 21, 23 and 30 (the `cmp_trim` deck run outside signoff with the same header and seeds, schematic).
+- Reset switches also enlarged to W = 1, L = 0.5: 3.01 mV at ff_hot, worst of samples 4, 21, 23 and 30, where sample 4 (code 2) still over-corrected because the step grew by 23% from 1.05 V to 1.7 V (same deck, schematic).
+- Trim capacitors moved from XP and XN to OUTN and OUTP, W doubled at L = 0.9, plate drivers made independent of T4, regenerative PMOS back at W = 1, L = 0.35: 2.46 mV at ff_hot over samples 1, 2, 4, 11, 12, 14, 18, 21, 23 and 30, but 3.71 mV at tt sample 5 (same deck, schematic).
+- As above with the regenerative PMOS at W = 2, L = 1: 3.32 mV at ff_hot over 30 samples, met (`signoff sim signoff/weirboost.toml cmp_trim --corner ff_hot --samples 30 -j 2`, schematic).

@@ -14,3 +14,6 @@ The step must spread less between the corners before the array can be made linea
 
 ## Run
 `signoff sim build/dev/cmp.toml cmp_trim --corner ff_hot --samples 5`, and a direct deck of the step at codes 0, 1, 2 and 15 at the same corner.
+
+## Later change
+The array now sits on OUTN and OUTP with W doubled at L = 0.9 (see Trim step grew with VOUT on the integrating nodes). At ff_hot with mismatch off, T0 alone moves the offset by 3.98 mV at 1.05 V and 4.22 mV at 1.7 V, and the whole code by 2.72 and 2.65 mV a step, so the array is still compressive by about 1.5 times. It no longer matters much, because the step at the two supplies now agrees within 8% and most codes are 2 or less.

@@ -11,3 +11,6 @@ The array uses native devices (nfet_03v3_nvt, L = 0.7 µm), which stay inverted 
 
 ## Run
 `signoff sim build/dev/cmp.toml cmp_trim --corner tt --samples 2` (figures `step_mv` and `step_search_mv`).
+
+## Later change
+The native capacitors moved from XP and XN to OUTN and OUTP (see Trim step grew with VOUT on the integrating nodes). They still stay inverted at the search supply there, because the outputs start from VDD.
