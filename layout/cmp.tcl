@@ -5,27 +5,38 @@ set input_w 4.0
 set input_l 0.5
 set tail_w 4.0
 set tail_l 0.15
-set cross_n_w 1.0
-set cross_n_l 0.3
-set cross_p_w 1.0
-set cross_p_l 0.35
-set reset_w 0.42
-set reset_l 0.15
+set cross_n_w 2.0
+set cross_n_l 0.5
+set cross_p_w 2.0
+set cross_p_l 1.0
+set reset_w 1.0
+set reset_l 0.5
 
 # trim capacitor sizes (um)
-set cap_l 0.7
-set cap_unit_w 0.84
-set cap_w(H) 0.42
-set cap_w(0) 0.84
-set cap_w(1) 1.68
-set cap_w(2) 3.36
-set cap_w(3) 6.72
+set cap_l 0.9
+set cap_unit_w 1.68
+set cap_w(H) 0.84
+set cap_w(0) 1.68
+set cap_w(1) 3.36
+set cap_w(2) 6.72
+set cap_w(3) 13.44
 
-# logic sizes (um), trim decoder and latch
+# logic sizes (um), trim inverters and latch
 set logic_n_w 0.42
 set logic_n_l 0.15
 set logic_p_w 0.42
 set logic_p_l 0.15
+
+# plate drivers (um), a NOR and an inverter for each capacitor
+set plate_l 0.15
+set plate_nor_n_w 0.42
+set plate_nor_p_w 0.42
+set plate_inverter_p_w 0.42
+set plate_inverter_n_w(H) 0.42
+set plate_inverter_n_w(0) 0.42
+set plate_inverter_n_w(1) 0.42
+set plate_inverter_n_w(2) 0.84
+set plate_inverter_n_w(3) 1.68
 
 # FIRE and its mirror, input inverter, NOR, buffer and driver (um)
 set fire_l 0.15
@@ -102,7 +113,7 @@ row cross_p p [list \
     [list dev m11 p $reset_w $reset_l 1 XN CLK VDD] \
     {tap VDD}]
 
-# trim capacitors, mirrored about the axis
+# trim capacitors on the outputs, mirrored about the axis
 proc cap_device {side bit gate} {
     global cap_w cap_unit_w cap_l
     set net C${side}${bit}
@@ -115,8 +126,8 @@ proc cap_device {side bit gate} {
 }
 set cap_dummy [list dev - nvt $cap_unit_w $cap_l 1 VSS VSS VSS]
 set cap_row [list $cap_dummy]
-foreach bit {3 2 1 0 H} {lappend cap_row [cap_device P $bit XP]}
-foreach bit {H 0 1 2 3} {lappend cap_row [cap_device N $bit XN]}
+foreach bit {3 2 1 0 H} {lappend cap_row [cap_device P $bit OUTN]}
+foreach bit {H 0 1 2 3} {lappend cap_row [cap_device N $bit OUTP]}
 lappend cap_row $cap_dummy
 row caps thick $cap_row
 
@@ -128,6 +139,40 @@ proc logic_pair {well} {
     }
     return [list p $logic_p_w $logic_p_l VDD]
 }
+# The plate of each capacitor is driven by an inverter from NOR(bit, side select)
+proc plate_driver {well side bit} {
+    global plate_l plate_nor_n_w plate_nor_p_w plate_inverter_p_w plate_inverter_n_w
+    set select [expr {$side eq "P" ? "T4R" : "T4B"}]
+    set enable [expr {$bit eq "H" ? "DONEB" : "T${bit}B"}]
+    set stack S$side$bit
+    set nor E$side$bit
+    set plate C$side$bit
+    if {$well eq "n"} {
+        set elements [list \
+            [list dev - n $plate_inverter_n_w($bit) $plate_l 1 $plate $nor VSS] \
+            [list dev - n $plate_nor_n_w $plate_l 1 VSS $enable $nor] \
+            [list dev - n $plate_nor_n_w $plate_l 1 $nor $select VSS]]
+    } else {
+        set elements [list \
+            [list dev - p $plate_inverter_p_w $plate_l 1 $plate $nor VDD] \
+            [list dev - p $plate_nor_p_w $plate_l 1 $nor $enable $stack] \
+            [list dev - p $plate_nor_p_w $plate_l 1 $stack $select VDD]]
+    }
+    if {$side eq "P"} {
+        return $elements
+    }
+    return [mirror_elements $elements]
+}
+
+proc mirror_elements {elements} {
+    set mirrored {}
+    foreach element [lreverse $elements] {
+        lassign $element kind name type w l nf left gate right
+        lappend mirrored [list $kind $name $type $w $l $nf $right $gate $left]
+    }
+    return $mirrored
+}
+
 # FIRE is NOR(OUTP, !OUTN) behind two inverters, and ABOVE mirrors it
 proc fire_half {well side} {
     global fire_l fire_in_n_w fire_in_p_w fire_nor_n_w fire_nor_p_w
@@ -156,12 +201,7 @@ proc fire_half {well side} {
     if {$side eq "left"} {
         return $elements
     }
-    set mirrored {}
-    foreach element [lreverse $elements] {
-        lassign $element kind name type w l nf left gate right
-        lappend mirrored [list $kind $name $type $w $l $nf $right $gate $left]
-    }
-    return $mirrored
+    return [mirror_elements $elements]
 }
 
 proc logic_row {well} {
@@ -173,17 +213,10 @@ proc logic_row {well} {
     }
     set tap [list tap $rail]
 
-    # select gates of the P array
+    # plate drivers of the P array
     set elements [list $tap]
     foreach bit {3 2 1 0 H} {
-        set select [expr {$bit eq "H" ? "DONER" : "T${bit}R"}]
-        if {$well eq "n"} {
-            lappend elements [list dev - $type $w $l 1 CP$bit $select MP$bit]
-            lappend elements [list dev - $type $w $l 1 MP$bit T4B VSS]
-        } else {
-            lappend elements [list dev - $type $w $l 1 VDD $select CP$bit]
-            lappend elements [list dev - $type $w $l 1 CP$bit T4B VDD]
-        }
+        lappend elements {*}[plate_driver $well P $bit]
     }
     lappend elements $tap
 
@@ -205,16 +238,9 @@ proc logic_row {well} {
     lappend elements {*}[lrange $inverters 6 end]
     lappend elements $tap
 
-    # select gates of the N array
+    # plate drivers of the N array
     foreach bit {H 0 1 2 3} {
-        set select [expr {$bit eq "H" ? "DONER" : "T${bit}R"}]
-        if {$well eq "n"} {
-            lappend elements [list dev - $type $w $l 1 VSS T4R MN$bit]
-            lappend elements [list dev - $type $w $l 1 MN$bit $select CN$bit]
-        } else {
-            lappend elements [list dev - $type $w $l 1 VDD T4R CN$bit]
-            lappend elements [list dev - $type $w $l 1 CN$bit $select VDD]
-        }
+        lappend elements {*}[plate_driver $well N $bit]
     }
     lappend elements $tap
     return $elements
@@ -230,7 +256,7 @@ set guarded {XP XN}
 set report_nets {XP XN OUTP OUTN INP INN TAIL}
 set pairs {XP XN OUTP OUTN INP INN BELOW BELOWN NS NR OUTNB OUTPB FS AS FIREX ABOVEX FIREB ABOVEB FIRE ABOVE}
 foreach bit {H 0 1 2 3} {
-    lappend pairs CP$bit CN$bit MP$bit MN$bit
+    lappend pairs CP$bit CN$bit EP$bit EN$bit SP$bit SN$bit
 }
 
 # Exit non-zero on any error, because Magic would otherwise wait at its prompt
