@@ -14,10 +14,10 @@ Devices stand in horizontal rows, with the gate contact below each device and th
 |---|---|---|
 | quad_a | input halves A (M2) and B (M3), two tail quarters (M1), one dummy at each end | substrate |
 | quad_b | the same in the order B, tail, tail, A | substrate |
-| cross_n | cross-coupled NMOS M4 and M5, one dummy at each end | substrate |
-| cross_p | reset switches M10, M8, cross-coupled PMOS M6, M7, reset switches M9, M11 | N-well |
-| caps | P trim array on the left, N trim array on the right, one dummy at each end | substrate, thick oxide |
-| logic_n | select gates of the P array, trim inverters, FIRE, latch, mirror of FIRE, trim inverters, select gates of the N array | substrate |
+| cross_n | regenerative NMOS M4 and M5, one dummy at each end | substrate |
+| cross_p | reset switches M10 and M8, regenerative PMOS M6 and M7, reset switches M9 and M11 | N-well |
+| caps | P trim array (on OUTN) on the left, N trim array (on OUTP) on the right, one dummy at each end | substrate, thick oxide |
+| logic_n | plate drivers of the P array, trim inverters, FIRE, latch, mirror of FIRE, trim inverters, plate drivers of the N array | substrate |
 | logic_p | PMOS of the same gates in the same columns | N-well |
 
 A P+ guard ring surrounds the five rows of the analog core and is tied to VSS at both supply trunks. The logic rows sit above the ring, with substrate and well taps at their ends and between blocks so that no diffusion is more than 15 µm from a tap.
@@ -30,18 +30,18 @@ VSS and VDD each run down two trunks just inside the guard ring, mirrored about 
 
 ## Matching
 
-The input pair is a cross-coupled quad. Each input device is split into two halves of W = 2 µm, placed diagonally (A B in quad_a, B A in quad_b), and the tail is split into four quarters of W = 1 µm in the middle of the two rows. Dummies of the input size close both rows, and dummies of the cross-coupled size close cross_n. Every dummy has gate, source and drain on VSS, so LVS drops it.
+The input pair is a cross-coupled quad. Each input device is split into two halves of W = 2 µm, placed diagonally (A B in quad_a, B A in quad_b), and the tail is split into four quarters of W = 1 µm in the middle of the two rows. Dummies of the input size close both rows, and dummies of the regenerative size close cross_n. Every dummy has gate, source and drain on VSS, so LVS drops it.
 
-The trim capacitors are drawn as unit fingers of W = 0.84 µm and L = 0.7 µm (CPH and CNH as one finger of 0.42 µm), so the binary weights are 1, 2, 4 and 8 fingers. The N array is the mirror image of the P array, with the largest capacitor outermost and a dummy finger at each end.
+The trim capacitors are drawn as unit fingers of W = 1.68 µm and L = 0.9 µm (CPH and CNH as one finger of 0.84 µm), so the binary weights are 1, 2, 4 and 8 fingers. The N array is the mirror image of the P array, with the largest capacitor outermost and a dummy finger at each end.
 
-Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE nets, and CPx, CNx, MPx, MNx) get trunks at mirrored slots. In a channel where the two do not overlap they share one track, otherwise they take two neighbouring tracks, and the inner track alternates between them from one crossing to the next. The slots next to the XP and XN trunks are kept free of other nets. XP and XN must cross once, in the drain channel of quad_b, which leaves 0.7 µm more metal2 on XN. The script prints the wiring of the matched nets by layer.
+Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE nets, and the plate driver nets CPx, EPx, SPx against CNx, ENx, SNx) get trunks at mirrored slots. In a channel where the two do not overlap they share one track, otherwise they take two neighbouring tracks, and the inner track alternates between them from one crossing to the next. The slots next to the XP and XN trunks are kept free of other nets. XP and XN must cross once, in the drain channel of quad_b, which leaves 0.7 µm more metal2 on XN. OUTP and OUTN cross in six channels, and the trunk of OUTN is 1.4 µm longer because it takes the track farther from its row at both ends of its span. The script prints the wiring of the matched nets by layer.
 
 | Net | metal1 (µm) | metal2 (µm) | metal3 (µm) | metal4 (µm) | Extracted wiring (fF) |
 |---|---|---|---|---|---|
-| XP | 13.20 | 4.10 | 27.08 | 25.50 | 16.69 |
-| XN | 13.20 | 4.80 | 27.08 | 25.50 | 17.06 |
-| OUTP | 6.42 | 6.72 | 16.39 | 42.94 | 13.56 |
-| OUTN | 6.42 | 6.02 | 16.39 | 42.94 | 13.23 |
+| XP | 0 | 4.52 | 8.20 | 24.00 | 8.50 |
+| XN | 0 | 5.22 | 8.20 | 24.00 | 8.79 |
+| OUTP | 22.42 | 5.74 | 53.70 | 46.46 | 29.57 |
+| OUTN | 22.42 | 5.74 | 53.70 | 47.86 | 29.54 |
 
 ## Checks
 
@@ -50,9 +50,9 @@ You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp`
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS against build/xschem/cmp.spice | 113 devices and 13 ports match |
-| Area (cmp.area_um2) | 4930 µm² |
-| Wiring capacitance (cmp.wiring_fF) | 454 fF, capacitance only |
+| LVS against build/xschem/cmp.spice | 133 devices and 13 ports match |
+| Area (cmp.area_um2) | 6272 µm² |
+| Wiring capacitance (cmp.wiring_fF) | 534 fF, capacitance only |
 
 The trim search was run on the extracted core, with the schematic of `calsw`, by `signoff sim signoff/cmp.toml cmp_trim --corner tt --samples 30 -j 1 --out build/signoff/cmp_tt30`.
 
@@ -67,4 +67,4 @@ The extracted netlist holds the fingers as separate devices (input halves, tail 
 
 ## Planted fault
 
-tests/faults/trim_array_on_xp.patch draws the gates of the N trim array on XP instead of XN, a slip of one net name in the row list. The [[fault]] entry in signoff/cmp.toml rebuilds the cell with `make layout`, and item `lvs:cmp` must fail on it.
+tests/faults/trim_array_on_outn.patch draws the gates of the N trim array on OUTN instead of OUTP, a slip of one net name in the row list. The [[fault]] entry in signoff/cmp.toml rebuilds the cell with `make layout`, and item `lvs:cmp` must fail on it.
