@@ -58,6 +58,7 @@ clean:
 
 # draw the comparator core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 layout: build/layout/cmp.mag
 
