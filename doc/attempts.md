@@ -44,3 +44,4 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Trim capacitors moved from XP and XN to OUTN and OUTP, W doubled at L = 0.9, plate drivers made independent of T4, regenerative PMOS back at W = 1, L = 0.35: 2.46 mV at ff_hot over samples 1, 2, 4, 11, 12, 14, 18, 21, 23 and 30, but 3.71 mV at tt sample 5 (same deck, schematic).
 - As above with the regenerative PMOS at W = 2, L = 1: 3.32 mV at ff_hot over 30 samples, met (`signoff sim signoff/weirboost.toml cmp_trim --corner ff_hot --samples 30 -j 2`, schematic).
 - Drawn core with the earlier schematic (array on XP and XN, L = 0.7), extracted (layout/cmp.tcl, capacitor fingers of 0.84 µm, input quad): 0.04 to 2.38 mV at tt and 0.04 to 3.01 mV at ff_hot over 30 samples (`signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30 -j 1`). ss_cold was not finished before the array moved.
+- Drawn core with the array on OUTN and OUTP (f1f4cec), extracted: 0.04 to 3.48 mV at tt and 0.04 to 3.56 mV at ff_hot over 30 samples, met (`signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30 -j 1 --out build/signoff/cmp2_C`). ss_cold was not run.

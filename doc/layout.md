@@ -54,14 +54,16 @@ You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp`
 | Area (cmp.area_um2) | 6272 µm² |
 | Wiring capacitance (cmp.wiring_fF) | 534 fF, capacitance only |
 
-The trim search was run on the extracted core, with the schematic of `calsw`, by `signoff sim signoff/cmp.toml cmp_trim --corner tt --samples 30 -j 1 --out build/signoff/cmp_tt30`.
+The trim search was run on the extracted core, with the schematic of `calsw`, by `signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30 -j 1 --out build/signoff/cmp2_C`. Each range covers the 30 mismatch samples.
 
-| Figure at tt, 30 mismatch samples, extracted core | Range |
-|---|---|
-| Offset before trim | 0.23 to 12.11 mV (sigma 3.33 mV) |
-| Offset after trim (offset_trimmed, at most 4 mV) | 0.04 to 2.38 mV |
-| Trim step at vreg | 1.70 to 1.92 mV |
-| Supply current | 0.83 to 0.96 µA |
+| Figure, extracted core | tt | ff_hot |
+|---|---|---|
+| Offset before trim | 0.39 to 19.45 mV (sigma 4.16 mV) | 0.08 to 19.45 mV (sigma 4.12 mV) |
+| Offset after trim (offset_trimmed, at most 4 mV) | 0.04 to 3.48 mV | 0.04 to 3.56 mV |
+| Trim step at vreg | 1.60 to 1.97 mV | 1.78 to 2.17 mV |
+| Supply current | 1.29 to 1.67 µA | 2.43 to 5.53 µA |
+
+ss_cold has not been run on the extracted core. The supply current at ff_hot is more than twice the 1.27 to 2.09 µA of the schematic, and the share of the wiring in it has not been measured.
 
 The extracted netlist holds the fingers as separate devices (input halves, tail quarters and capacitor fingers), so each one gets its own mismatch draw in simulation. LVS merges them before it compares sizes.
 
