@@ -6,12 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist check test sim record crossings clean
+.PHONY: all netlist check test sim record crossings clean layout layout-plot
+.DEFAULT_GOAL := all
 JOBS ?= 1
 
 include rtl/rtl.mk
 
-all: netlist rtl build/save/weirboost.spice
+all: netlist rtl build/save/weirboost.spice build/layout/cmp.mag
 
 # netlist the leaf schematics
 netlist: $(NETLISTS)
@@ -61,3 +62,19 @@ sim: all
 
 clean:
 	rm -rf build
+
+# draw the comparator core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/cmp.mag
+
+build/layout/cmp.mag: layout/cmp.tcl layout/route.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null
+	@test -f $@ || { echo "layout: no $@ written"; exit 1; }
+
+# plot the drawn core for the documentation
+layout-plot: build/layout/cmp.mag layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/cmp.gds doc/cmp_layout.png 800
