@@ -1,0 +1,13 @@
+# Clock edge lifted XP and XN above VOUT (open)
+
+## What was seen
+After the trim capacitors moved to OUTP and OUTN and the reset switches grew to W = 1, L = 0.5, the whole-circuit run at tt gave a largest terminal-pair voltage of 1.914 V, from XN to VSS across the input device. XP and XN rose 0.37 V above VOUT (1.54 V) at every rising clock edge. The row allows 1.95 V, and VOUT reaches 1.70 V at ff_hot.
+
+## Cause
+The reset PMOS on XP and XN couples the rising clock into its drain through its channel and overlap until it turns off. XP and XN lost the 20 to 40 fF of the trim array when it moved to the outputs, so the same charge lifts them far more. OUTP and OUTN, which now carry the array, rise only 0.08 V above VOUT.
+
+## Fix
+None yet. Reset switches of W = 0.42, L = 0.5 on XP and XN lowered the lift only to 0.29 V (1.840 V at tt) and left 4.73 mV after trim at ff_hot, so they are back at W = 1, L = 0.5. The part of the lift that does not scale with the switch has not been traced. A small fixed capacitance on XP and XN, or a slower clock edge at the reset switches, are the next things to try, and each must be checked against the trim step. The lift follows the clock swing, which is VOUT, so the margin to the row is smallest at the highest VOUT.
+
+## Run
+`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/vA_top_tt` before the change and `--out build/signoff/vR_top_tt` with the smaller switches, schematic.
