@@ -42,5 +42,5 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Regenerative pair enlarged (NMOS W = 2, L = 0.5, PMOS W = 2, L = 1), trim still on XP and XN: 4.41 mV at ff_hot, worst of samples 1, 4, 11, 14, 18, 21, 23 and 30 (the `cmp_trim` deck run outside signoff with the same header and seeds, schematic).
 - Reset switches also enlarged to W = 1, L = 0.5: 3.01 mV at ff_hot, worst of samples 4, 21, 23 and 30, where sample 4 (code 2) still over-corrected because the step grew by 23% from 1.05 V to 1.7 V (same deck, schematic).
 - Trim capacitors moved from XP and XN to OUTN and OUTP, W doubled at L = 0.9, plate drivers made independent of T4, regenerative PMOS at W = 1, L = 0.35: 3.32 mV at ff_hot and 2.46 mV at ss_cold over 30 samples, met (`signoff sim signoff/weirboost.toml cmp_trim --corner ff_hot --samples 30 -j 2`, and the same at ss_cold, schematic). At tt only samples 1 to 6 were run, and sample 5 kept 3.71 mV (the `cmp_trim` deck run outside signoff, schematic).
-- Regenerative PMOS at W = 2, L = 1 against its mismatch: 3.09 mV at tt over 30 samples, met (`signoff sim signoff/weirboost.toml cmp_trim --corner tt --samples 30 -j 1`, schematic).
+- Regenerative PMOS at W = 2, L = 1 against its mismatch: 3.09 mV at tt and 3.32 mV at ff_hot over 30 samples, met (`signoff sim signoff/weirboost.toml cmp_trim --corner tt --samples 30 -j 1`, and the same at ff_hot with `-j 2`, schematic). ss_cold and a second draw of samples at tt were not run with this PMOS.
 - XP and XN reset switches reduced to W = 0.42, L = 0.5 to lower the clock kick: 4.73 mV at ff_hot, 2 of 30 samples over 4 mV (`signoff sim signoff/weirboost.toml cmp_trim --corner ff_hot --samples 30 -j 1`, schematic). The kick fell only from 0.37 V to 0.29 V, so the switches went back to W = 1, L = 0.5.
