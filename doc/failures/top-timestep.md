@@ -6,7 +6,7 @@ A top run at tt, 0.3 V and 5 uA took 412 s on one core (94,110 accepted time poi
 ## Cause
 Each clock edge draws a current pulse from VOUT into ctl and cmp, which steps VOUT by some tens of microvolts. The step reaches SP and SN through the pump stages and starts a ringing of the secondaries in common mode (both ends move together) at about 700 MHz with about 10 uV amplitude, decaying over 20 to 30 ns. The primary rings differentially at the tank frequency with under 1 uV. Because the truncation error is judged against the ringing current itself (reltol), the step must resolve the ringing until its current falls to abstol, however small the amplitude.
 
-The common mode of the secondaries maps onto DP and DN moving together, which is damped only through the pair and the footer. Before the change, NEG sat near -0.1 V and the native footer still conducted a little in the gaps. With NEG at -0.5 V the footer is hard off, and nothing damps that mode. This is supported, though not proven, by the older circuit in the same scratch deck with its footer gate held at -0.3 V, which gave 243 points per clock period instead of the 100 of its own top run.
+The common mode of the secondaries maps onto DP and DN moving together, which is damped only through the pair and the footer. Before the change, NEG sat near -0.1 V and the native footer still conducted a little in the gaps. With NEG at -0.5 V the footer is hard off, and nothing damps that mode. This is supported, though not proven, by the older circuit in the same scratch deck (VOUT held through 20 ohm, NEG held at -0.3 V, so its footer was off too), which gave 243 points per clock period against 271 for the present circuit and 100 in its own top run.
 
 The comparator's decode nodes (ABOVE, FIREX, OUTNB) also ring point to point under the trapezoidal rule after each edge, but removing the whole FIRE and ABOVE decode changed the count by under 10 %.
 
