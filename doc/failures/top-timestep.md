@@ -24,6 +24,8 @@ The run-time figures come from the scratch decks under build/gap: the netlist of
 | 0.3 pF and 100 ohm from SP and from SN to VSS | 258 |
 | FIRE and ABOVE decode of cmp removed, VOUT through 20 ohm | 251 (against 271) |
 
+The last snubber was also put into nbias for one top run at tt, 0.3 V and 5 uA (scratch configuration): 225 points per clock period in the gaps and 427 s, so it was not kept. Its stress figures were not read, because the save list did not hold its nodes.
+
 Trapezoidal damping in the bench (`.option xmu`) was rejected because it damps the tank as well. In the top run at tt, 0.3 V and 5 uA, xmu = 0.45 cut the gaps to 182 points per period but left the run time at 413 s, and moved the input power from 134.7 uW to 146.7 uW, the regulation time from 5.64 us to 6.88 us and the burst energy from 13.3 V to 14.4 V per coulomb. With xmu = 0.40 the input power was 161.2 uW.
 
 ## Fix
