@@ -1,6 +1,6 @@
 # Comparator core layout
 
-The comparator core `cmp` (StrongARM sense amplifier, signed trim array, set-reset latch and FIRE) is one flat Magic cell drawn by `layout/cmp.tcl`. Every transistor is placed by the PDK's own Magic device procedure for its model, and every wire is drawn by the script as an explicit rectangle. No router or generator library is used. You build the cell with `make layout`, which writes build/layout/cmp.mag and build/layout/cmp.gds.
+The comparator core `cmp` (StrongARM sense amplifier, signed trim array, set-reset latch and FIRE) is one flat Magic cell drawn by `layout/cmp.tcl`. Every transistor is placed by the PDK's own Magic device procedure for its model, and every wire is painted by the script as a rectangle. The tracks of those wires are not written out one by one: procedures in `layout/route.tcl` assign each net its trunk slot and its track in each channel by the fixed rules under Wiring, which makes that file a small channel router of its own. Replacing it with a short list of explicit wires is still open. You build the cell with `make layout`, which writes build/layout/cmp.mag and build/layout/cmp.gds.
 
 ![Drawn comparator core](cmp_layout.png)
 
@@ -56,14 +56,14 @@ You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp`
 
 The trim search was run on the extracted core, with the schematic of `calsw`, by `signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30 -j 1 --out build/signoff/cmp2_C`. Each range covers the 30 mismatch samples.
 
-| Figure, extracted core | tt | ff_hot |
-|---|---|---|
-| Offset before trim | 0.39 to 19.45 mV (sigma 4.16 mV) | 0.08 to 19.45 mV (sigma 4.12 mV) |
-| Offset after trim (offset_trimmed, at most 4 mV) | 0.04 to 3.48 mV | 0.04 to 3.56 mV |
-| Trim step at vreg | 1.60 to 1.97 mV | 1.78 to 2.17 mV |
-| Supply current | 1.29 to 1.67 µA | 2.43 to 5.53 µA |
+| Figure, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Offset before trim | 0.39 to 19.45 mV (sigma 4.16 mV) | 0.55 to 18.98 mV (sigma 4.06 mV) | 0.08 to 19.45 mV (sigma 4.12 mV) |
+| Offset after trim (offset_trimmed, at most 4 mV) | 0.04 to 3.48 mV | 0.04 to 2.07 mV | 0.04 to 3.56 mV |
+| Trim step at vreg | 1.60 to 1.97 mV | 1.46 to 1.72 mV | 1.78 to 2.17 mV |
+| Supply current | 1.29 to 1.67 µA | 1.06 to 1.25 µA | 2.43 to 5.53 µA |
 
-ss_cold has not been run on the extracted core. The supply current at ff_hot is more than twice the 1.27 to 2.09 µA of the schematic, and the share of the wiring in it has not been measured.
+The ss_cold column comes from `signoff sim signoff/cmp.toml cmp_trim --corner ss_cold --samples 30 -j 3 --out build/signoff/main_cmp_ss`, on the same core. The supply current at ff_hot is more than twice the 1.27 to 2.09 µA of the schematic, and the share of the wiring in it has not been measured.
 
 The extracted netlist holds the fingers as separate devices (input halves, tail quarters and capacitor fingers), so each one gets its own mismatch draw in simulation. LVS merges them before it compares sizes.
 
