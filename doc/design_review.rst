@@ -90,55 +90,65 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - W1
      - In regulation at tt, 0.3 V and 5 uA the stopped oscillator draws 145 to 250 uA between bursts, because NEG decays from -0.12 V to -0.06 V over each 4 to 5 us gap (about 65 uW of 240.7 uW). At 1 uA the gaps reach 15 us. The oscillator bench fired every 500 ns, so its stopped current did not describe regulation.
      - serious
-     - NEG deep enough for 5 uA at every corner at the end of a 20 us gap, and the stopped current taken there.
-     - Not built yet: ``stop_gap`` and ``osc_stop_current`` in ``signoff/pending``.
+     - ``nbias`` is a cross-coupled negative pump driven by both secondaries, with NEG bounded near -0.6 V by n+ junctions right after a refresh, and the devices of ``ctl`` that leaked into NEG are long or regular-threshold. NEG now ends a 20 us gap at -0.48 V (tt), -0.54 V (ss_cold) and -0.34 V (ff_hot).
+     - ``osc_restart`` row ``osc_stop_current``, taken at the end of a 20 us gap after the last burst, at every corner; ``runs/footer_sweep`` sweeps the stopped current against FG at every corner and input.
    * - W2
      - At the clock edge after a burst, BELOW still holds the previous decision until the comparator resolves, so FG rises for 25 to 35 ns, the tank draws about 20 mA, and the return of FG takes 40 to 50 mV off NEG.
      - serious
-     - A burst starts only on the decision of its own edge.
-     - Not built yet: ``runt_bursts`` in ``signoff/pending``.
+     - ``cmp`` has an output FIRE, the decision of the present clock edge, and ``ctl`` starts each burst on FIRE; the latched BELOW goes only to ``trim_sar``.
+     - Row ``runt_bursts`` of the project's own (no footer gate pulse shorter than half a burst in regulation) on every top run.
    * - W3
      - A whole burst costs about 17 V of input energy per net coulomb at tt, while the input-power row allows about 12.8 V.
      - serious
-     - An input-power budget measured item by item in the top run, with the largest item worked first.
-     - Not built yet: ``power_budget``, ``burst_energy`` and ``input_power`` in ``signoff/pending``.
+     - The power is measured item by item in the top run (``doc/power_budget.md``), and the stopped tank and the runts were removed (240.7 to 134.7 uW). The steady burst cost (13.3 V per coulomb) is left.
+     - ``top`` prints the items as ``pb_*`` figures; rows ``input_power`` and ``burst_energy``, both missed and listed in ``signoff/pending``.
    * - W4
      - Device stress reaches 2.031 V at ss_cold and 1.996 V at tt with a 0.35 V input and 1 uA, across a stage-3 flying capacitor of the pump. The locked corners reach 0.35 V only at ff_hot.
      - serious
-     - Stress held at every input of the range, with these two cases as rows of the project's own.
-     - Not built yet: ``stress_035`` in ``signoff/pending``.
+     - None yet. A bounded tank amplitude is the planned fix.
+     - Not built yet: ``stress_035`` in ``signoff/pending`` (2.031 V at tt and 2.050 V at ss_cold).
    * - W5
      - The trimmed offset misses at ss_cold (4.10 mV) and ff_hot (7.07 mV), and at tt with another draw of samples (4.73 mV). The offset moves by -4.5 to +2.5 mV between the search supply and the rail at ff_hot.
      - serious
-     - Mend the trim or the comparator at the cause, with the search kept at the supply where the whole circuit runs it.
-     - ``cmp_trim`` row ``offset_trimmed``, missed and listed in ``signoff/pending``.
+     - The trim capacitors moved to the sense amplifier outputs, where the step changes by 8 % or less with the supply, every plate is driven the same way whatever T4 is, and the regenerative pair and reset switches grew to cut the supply shift from their mismatch.
+     - ``cmp_trim`` row ``offset_trimmed`` on the extracted core at every corner over 30 samples, in both configurations.
    * - W6
      - At ff_hot and 0.25 V the free run draws 11.4 mA, VIN sags to 0.225 V behind 2 ohm, and VOUT reaches only 0.70 V at 11.5 us.
      - serious
-     - Start-up current and amplitude held across the corners at the lowest input, with regulation time and the VOUT band at 0.25 V as rows of the project's own.
+     - None yet.
      - Not built yet: ``start_025`` in ``signoff/pending``.
    * - A1
      - The floor of the input energy per coulomb is about 8.5 V with an ideal pair and 10.3 V with the first one, so the 12 V budget leaves 10 to 15 %.
      - serious
-     - The budget states both floors, and the power is measured item by item before the row may be called out of reach.
-     - Not built yet: ``power_budget`` in ``signoff/pending``.
+     - The budget states both floors, and the power is measured item by item in the top run.
+     - ``doc/power_budget.md``; rows ``input_power`` and ``burst_energy``, missed and listed in ``signoff/pending``.
    * - A2
      - The 96 uW sum left out the footer gate charge, about 6 pC a burst from VOUT against 1.5 pC of slack.
      - serious
-     - A budget line of 1.5 pC a burst, with FG raised from VIN first and returned to VSS before NEG.
-     - Not built yet: ``power_budget`` in ``signoff/pending``.
+     - The footer gate is taken from VSS to VIN through a PMOS from VIN before M51 tops it up from VH, which cut the charge from VOUT from 9.9 to 8.3 pC a burst. The 1.5 pC target is still missed.
+     - ``pb_gate_uw`` of the top run; ``budget_gate_charge`` in ``signoff/pending``.
    * - A3
      - The largest pump current is at 0.35 V on slow or typical silicon, not at ff_hot, so a larger burst current breaks the ripple there first.
      - serious
-     - The pump current is capped at every corner and input.
+     - None yet.
      - Not built yet: ``stress_035`` in ``signoff/pending``; ``vout_high`` at every corner.
    * - A4
      - NEG follows the secondary amplitude, so a NEG pump sized for ff_hot at 0.25 V gives about -1.1 V at 0.35 V on slow silicon and breaks the 1.80 V span.
      - serious
-     - NEG bounded at both ends, and the stopped current swept against FG at every corner and input.
-     - Not built yet: ``stop_gap`` in ``signoff/pending``.
+     - NEG is bounded near -0.6 V by n+ junctions right after a refresh and held to -0.34 V or deeper at the end of a 20 us gap at every corner, and the stopped current is swept against FG.
+     - ``osc_restart`` rows ``osc_stop_current`` and ``device_stress`` of the top run; ``runs/footer_sweep``.
    * - A5
      - Stage 3's flying capacitor sees about (VIN + 2 VOUT)/3 plus the secondary amplitude, 1.99 V at VOUT = 1.60 V with a 0.81 V secondary.
      - serious
-     - A bounded tank amplitude (secondary about 0.5 to 0.6 V).
+     - None yet.
      - Not built yet: ``stress_035`` in ``signoff/pending``.
+   * - L1
+     - Placement and wiring that differ between the two sides of the sense amplifier add a systematic offset and unequal trim steps.
+     - minor
+     - The drawn core is mirrored about its axis, the input pair is a cross-coupled quad with dummies, the trim arrays are mirror images with end dummies, mirror nets take mirrored trunks and shared tracks, and a guard ring surrounds the core.
+     - ``signoff/cmp.toml`` row ``offset_trimmed`` on the extracted core; ``make layout`` prints the wiring of XP, XN, OUTP and OUTN.
+   * - T1
+     - With NEG at -0.5 V the footer is hard off, so nothing damps the stopped tank. Each clock edge draws a current pulse from VOUT that rings the secondaries in common mode at about 700 MHz, which doubles the simulator's points in the gaps and takes a top run from about 4 to 7 to 17 minutes.
+     - minor
+     - None yet. A filtered copy of VOUT for the clocked parts of ``ctl`` and ``cmp`` is the proposed fix.
+     - ``doc/failures/top-timestep.md``; ``top_runtime`` in ``signoff/pending``.
