@@ -54,13 +54,17 @@ The model, the logic's bench around it, the flow of `trim_sar`, the drawn compar
 
 ## Using it
 
-You need, on the machine: ngspice 45 with d_cosim, xschem with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need, on the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen and KLayout with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf blocks and compiles the calibration logic for co-simulation |
+| `make` | netlists the xschem leaf blocks, compiles the calibration logic for co-simulation and draws the comparator core |
+| `make layout` | draws the comparator core into `build/layout/cmp.mag` and `cmp.gds` |
+| `make layout-plot` | writes `doc/cmp_layout.png` from the drawn core |
 | `make sim` | runs the cold start at tt and writes `doc/cold_start_tt.png` (input current, VOUT, PG, CAL, BELOW) |
 | `make check` | builds everything, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench where the specification's ranges cross the locked corners, into `runs/crossings/` |
+| `make record` | keeps the figures of the last `make check` in `runs/signoff/` |
 | `signoff sim signoff/weirboost.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it.
@@ -69,12 +73,13 @@ You need, on the machine: ngspice 45 with d_cosim, xschem with the SKY130 PDK un
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf blocks as xschem schematics |
-| `spice/` | the levels above them (`pump`, `cmp`, `weirboost`) and the package model `xfmr` |
+| `xschem/` | leaf blocks as xschem schematics, the comparator core `cmp` among them |
+| `spice/` | the levels above them (`pump`, `weirboost`), the co-simulation wrapper and the package model `xfmr` |
+| `layout/` | the Magic Tcl script of the drawn comparator core and its plot script |
 | `rtl/` | `trim_sar` and its co-simulation wrapper |
 | `benches/` | ngspice testbenches |
 | `measure/` | Python measurements and their tests |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures and attempts |
+| `signoff/` | the two configurations (`weirboost`, kind models, and `cmp`, kind analog), the locked limits and the pending list |
+| `doc/` | datasheet, design review, power budget, layout, design failures and attempts |
 | `tests/` | test inputs made here (`cases/`), taken from elsewhere (`fixtures/`) and planted faults (`faults/`) |
-| `runs/` | results of sweeps too long for CI |
+| `runs/` | results of sweeps too long for CI, with the commands that made them |
