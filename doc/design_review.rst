@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). The changes that followed (FIRE, the comparator core on one schematic with its trim on the outputs, the new ``nbias`` and ``ctl``, the ``pgd`` trips and the drawn core) were read again by a fresh reader against the requirement and the plan (V1 to V5). That reading ran the trim search on two extracted samples at ff_hot and ss_cold and ``osc_restart`` at ss_cold with a 0.35 V input, and read the rest. Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - minor
      - None yet. A filtered copy of VOUT for the clocked parts of ``ctl`` and ``cmp`` is the proposed fix.
      - ``doc/failures/top-timestep.md``; ``top_runtime`` in ``signoff/pending``.
+   * - V1
+     - At tt, 0.3 V and 5 uA the current from VOUT is 5 uA of load, 1.5 uA in 1 MOhm, 0.2 uA in the divider and 1.3 to 1.7 uA in the extracted comparator, before the clock, PG and logic, against 7.9 uA in all. The footer gate takes another 7.8 to 8.3 pC a burst, 1.6 to 1.8 uA at about 212 000 bursts a second. At 12 V per coulomb that is 115 to 122 uW, and even at the 10.3 V floor 99 to 105 uW.
+     - serious
+     - None yet. Moving the trim back onto XP and XN lowered the comparator current on an earlier core (0.43 to 0.61 uA at ff_hot) but gave back the supply shift of W5, and the footer gate charge cannot reach 1.5 pC with an 11 pF gate and its run level at VH.
+     - Rows ``input_power`` and ``burst_energy``, missed and listed in ``signoff/pending`` with ``budget_cmp_current`` and ``budget_gate_charge``.
+   * - V2
+     - At ss_cold with a 0.35 V input and VOUT at 1.65 V, NEG is pumped to -0.74 V in the free run and -0.67 V after a burst, and M33 and M34 of ``ctl`` (RPN against NEG) reach 1.958 V, because RPN is kicked 0.30 V above VH at each burst-start clock edge.
+     - serious
+     - None yet. Small capacitors on RP and RPN, as on NB and N1, and a junction clamp that holds at 0 C with the 0.35 V secondary.
+     - Not built yet: ``stress_035`` in ``signoff/pending``.
+   * - V3
+     - On the extracted core the trim step is 1.51 to 1.67 mV at ss_cold and the range 22.7 to 25.1 mV, so an untrimmed offset of 27 mV (3.4 sigma at the planned 8 mV) would be left at 4 mV.
+     - minor
+     - None yet. The array must be sized for range at ss_cold together with V1.
+     - ``offset_trimmed`` only where a sample falls outside the range; ``budget_trim_step`` in ``signoff/pending``.
+   * - V4
+     - ``osc_restart`` printed a stopped current of 0.0015 uA at ss_cold, which signoff takes for a figure without its unit's prefix, so the row came out as not measured on a correct result.
+     - minor
+     - The bench lists ``i_stop_ua`` in ``as_printed``.
+     - ``osc_stop_current`` at ss_cold.
+   * - V5
+     - A top run takes 412 s at tt on one core against the plan's five minutes, and the drawn core adds nodes.
+     - minor
+     - None yet (see T1).
+     - ``top_runtime`` in ``signoff/pending``.
