@@ -1,5 +1,6 @@
 """Comparator trim search"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -63,7 +64,7 @@ def code_lines(t4, bits, done):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist, root, vreg):
+def deck_text(header, netlist, root, vreg, fixtures=()):
     # read the latch late in the first high phase; the operating point is the reset state
     stop = CLOCK_DELAY + PERIOD / 2 + 5e-9
     read_at = CLOCK_DELAY + PERIOD / 2 - 5e-9
@@ -110,10 +111,11 @@ echo "figure t{bit} = $bit{bit}"
     final += f"alterparam vdiff = 0\nreset\ntran 0.2n {CLOCK_DELAY + 8 * PERIOD:.4g}\n"
     final += f"write {RAW_NAME} v(below) i(vsup)\n"
 
+    fixture_lines = "".join(f".include {fixture}\n" for fixture in fixtures)
     return f"""cmp_trim: trim search at {SEARCH_SUPPLY} V, residual offset at {vreg} V
 .include {header}
 .include {netlist}
-
+{fixture_lines}
 .param vsup={SEARCH_SUPPLY} vdiff=0 cal=1 t0=0 t1=0 t2=0 t3=0 t4=0 done=0
 .param logic=1.7
 
@@ -226,15 +228,25 @@ def supply_current(plot, start, stop):
     return float(np.mean(np.interp(grid, time, current)))
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="comparator trim search")
+    parser.add_argument("--fixture", action="append", default=[],
+                        help="netlist of a block that drives the core but is not signed off with it")
+    options = parser.parse_args(arguments)
     directory = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
     vreg = float(os.environ["SIGNOFF_VREG"])
     deck = directory / "cmp_trim.sp"
     log = directory / "cmp_trim.log"
 
+    # find the fixture netlists
+    fixtures = [(root / name).resolve() for name in options.fixture]
+    for fixture in fixtures:
+        if not fixture.is_file():
+            raise BenchError(f"no fixture netlist {fixture}")
+
     # write and run the deck
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vreg))
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vreg, fixtures))
     print(f"running the trim search in {directory}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr

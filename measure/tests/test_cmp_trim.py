@@ -102,3 +102,21 @@ def test_deck_contains_both_supplies_and_the_search_order():
     positions = [deck.index(f"alterparam t{bit} = 1\n") for bit in (3, 2, 1, 0)]
     assert positions == sorted(positions)
     assert "set num_threads=1" in deck
+
+
+def test_deck_includes_fixture_netlists_after_the_cells():
+    print("checking that a fixture netlist follows the signed-off cells")
+    deck = cmp_trim.deck_text("header.spice", "cells.spice", "/root", 1.7, ["/root/calsw.spice"])
+    assert deck.index(".include cells.spice") < deck.index(".include /root/calsw.spice")
+    assert cmp_trim.deck_text("header.spice", "cells.spice", "/root", 1.7).count(".include") == 2
+
+
+def test_missing_fixture_fails(tmp_path, monkeypatch):
+    print("checking that a missing fixture netlist stops the bench")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREG", "1.5")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(cmp_trim.BenchError):
+        cmp_trim.main(["--fixture", "build/xschem/nothing.spice"])
