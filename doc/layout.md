@@ -45,7 +45,7 @@ Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE
 
 ## Checks
 
-You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp` (the match and the extracted netlist, in seconds) and `signoff run signoff/cmp.toml --only drc,lvs`. The calibration switch `calsw` is listed in signoff/cmp.toml without a layout, because the trim bench needs it and it is not part of the drawn core.
+You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp` (the match and the extracted netlist, in seconds) and `signoff run signoff/cmp.toml --only drc,lvs`. The calibration switch `calsw` drives the core's inputs in the search but is not part of the drawn core, so signoff/cmp.toml lists cmp alone and the trim bench reads the schematic of `calsw` as a fixture (`--fixture build/xschem/calsw.spice`).
 
 | Check | Result |
 |---|---|
