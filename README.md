@@ -8,17 +8,18 @@ weirboost is a step-up supply IP in SKY130 for a self-powered sensor chip. It ta
   VIN --+-- xfmr T1 -- DP   SP -- pump (3 x dbl) --+-- VOUT --+-- cres 300 pF
         +-- xfmr T2 -- DN   SN --------------------+          +-- load, vdiv --> FB
         |               |                                     |
-       osc (native pair, footer gate FG)      nbias: SN --> NEG (-0.2 V)
+       osc (native pair, footer gate FG)      nbias: SP, SN --> NEG (-0.5 V)
         ^ FG                                                  |
-       ctl <-- BELOW <-- cmp (sa + trim + latch) <-- calsw <-- FB
+       ctl <-- FIRE <--- cmp (drawn core) <-------- calsw <-- FB
         ^  ^  CLK <-- CKIN 4 MHz    ^ trim, DONE    ^ INN = VREF 0.6 V
+        |  |                         v BELOW
         |  +-- CAL ------------- trim_sar (reset by PG)
         +----- PG <-- pgd <-- VOUT
 ```
 
 ## Operation
 
-At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a small built-in imbalance turns the input step into a differential kick, so the tank starts without help from noise. The pump charges the reservoir, and once VOUT can drive logic, `ctl` takes FG to its run level. When VOUT passes the power-good trip, `pgd` raises PG and `ctl` stops the free run at once, taking FG to NEG, because the logic holds CAL high in reset. The search then runs with the comparator inputs shorted, and ends with CAL low and DONE high. In regulation the comparator samples the divided output against VREF on each rising clock edge, and when VOUT is below 1.45 V the oscillator runs for the high half of that clock period.
+At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a small built-in imbalance turns the input step into a differential kick, so the tank starts without help from noise. The pump charges the reservoir, and once VOUT can drive logic, `ctl` takes FG to its run level. When VOUT passes the power-good trip, `pgd` raises PG and `ctl` stops the free run at once, taking FG to NEG, because the logic holds CAL high in reset. The search then runs with the comparator inputs shorted, and ends with CAL low and DONE high. In regulation the comparator samples the divided output against VREF on each rising clock edge, and when VOUT is below 1.45 V the oscillator runs for the rest of the high half of that clock period. The burst starts on FIRE, the comparator's decision of that edge, and never on the level that the latch holds from the edge before, which goes to the logic alone. Each burst takes the footer gate from NEG to VIN from the input and then to its run level, and returns it to NEG, which `nbias` pumps from both secondaries during every burst and holds near −0.5 V through the longest gap of regulation.
 
 ## Results
 
