@@ -48,7 +48,7 @@ def main(argv):
         axis.set_ylabel(label, fontsize=8)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (us)")
-    figure.suptitle(os.path.relpath(path), fontsize=8)
+    figure.suptitle(f"top run {os.path.basename(os.path.normpath(folder))}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot_top: wrote {output}")
