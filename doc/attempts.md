@@ -62,6 +62,8 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - NEG held over the gaps (runs 12 to 16 above): 137.7 uW. The stopped tank now takes -0.06 uW, but the deeper NEG raises the footer gate charge to 9.9 pC a burst (30.4 uW), and the cold start took 7.1 us instead of 4.9 us (`signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/n1_tt`).
 - Footer gate charged from VIN to 0.27 V before VH tops it up, NEG shifter kept on its side in the free run: 134.8 uW. Steady bursts 124.0 uW, burst start 10.9 uW, stopped tank -0.04 uW, runts 0; the footer gate takes 7.8 pC a burst from VOUT (22.0 uW) and the bursts cost 13.3 V per coulomb (`signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, schematic). The row is still missed; the steady burst must fall towards the 10.3 V per coulomb floor of the present pair.
 
+- Comparator core enlarged and its trim moved to the outputs for the trimmed offset, then drawn and simulated from its extracted netlist, no change in the burst chain: 157.3 uW, with steady bursts of 141.3 uW at 13.4 V per coulomb and 7.9 pC of footer gate charge a burst (the whole `signoff run` of `.ci/run` on 2026-12-23, commit fc4a265, extracted comparator and schematic elsewhere). This change was made for the offset row and costs input power, because the comparator now takes about 1.3 uA from VOUT.
+
 ## Comparator offset after trim, at most 4 mV (the specification's row)
 
 - First cut: 4.34 mV at tt, 4.18 mV at ss_cold and 10.9 mV at ff_hot over 30 samples (`cmp_trim` on the first comparator, schematic).

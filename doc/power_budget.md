@@ -23,23 +23,23 @@ The energy of the bursts is also shared by the charge it delivers. The pump outp
 
 ## Result at tt
 
-The run is `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1` on commit 3d4fc7f, schematic.
+The present circuit, with the drawn comparator core simulated from its extracted netlist, was measured in the whole `signoff run` that `.ci/run` made on 2026-12-23 (commit fc4a265, top run `tt_iload_5u`). The same circuit before the comparator grew (commit 3d4fc7f, schematic comparator) is given beside it, from `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`.
 
-| Item | Input power |
-|---|---|
-| Steady burst | 122.9 uW |
-| Burst start | 11.8 uW |
-| Runts | 0 uW (no runt) |
-| Stopped tank | -0.04 uW |
-| Sum | 134.7 uW |
-| `input_power` (`pin_avg_uw`) | 134.7 uW |
+| Item | Present circuit | Commit 3d4fc7f |
+|---|---|---|
+| Steady burst | 141.3 uW | 122.9 uW |
+| Burst start | 16.0 uW | 11.8 uW |
+| Runts | 0 uW (no runt) | 0 uW (no runt) |
+| Stopped tank | -0.05 uW | -0.04 uW |
+| Sum | 157.2 uW | 134.7 uW |
+| `input_power` (`pin_avg_uw`) | 157.3 uW | 134.7 uW |
 
-| Share of the burst energy | Input power |
-|---|---|
-| Footer gate charge (8.3 pC a burst from VOUT) | 23.4 uW |
-| VOUT-side load | 111.3 uW |
+| Share of the burst energy | Present circuit | Commit 3d4fc7f |
+|---|---|---|
+| Footer gate charge | 27.6 uW (7.9 pC a burst) | 23.4 uW (8.3 pC a burst) |
+| VOUT-side load | 129.7 uW | 111.3 uW |
 
-The bursts cost 13.3 V of input energy per coulomb of pump output. The sum agrees with `input_power` within 0.1 %. Runs of the same circuit on the 40 us bench of commit 0872a05 gave 72.7 uW at tt with a 1 uA load and 102.8 uW at ss_cold (0.3 V, 5 uA). At ff_hot (0.3 V, 5 uA) they gave 918 uW, because each burst delivers only about 19 pC there while the bursts cost 25.8 V per coulomb. The `input_power` row is judged at tt only.
+The bursts cost 13.4 V of input energy per coulomb of pump output (13.3 V before). The sum agrees with `input_power` within 0.1 %. The 22.6 uW between the two columns follows the comparator's current from VOUT, which rose from about 0.25 uA to about 1.3 uA when the trim moved to the sense amplifier outputs and the regenerative pair and reset switches grew to hold the trimmed offset under 4 mV. In the same whole run, ss_cold at 0.3 V and 5 uA took 120.0 uW, and ff_hot at 0.3 V and 5 uA took 984 uW, because each burst delivers little charge there while costing far more per coulomb. The `input_power` row is judged at tt only.
 
 ## Reading the budget
 
