@@ -23,33 +23,36 @@ At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a sm
 
 ## Results
 
-Every figure below comes from schematic transistors, in the whole `signoff run` that `.ci/run` made on 2026-12-22, whose table and values are kept in `runs/signoff/`. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names. No model and no extracted layout exist yet.
+Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone (commit fc4a265, whose circuits are those of this commit), and its table and values are kept in `runs/signoff/`. The comparator core `cmp` is drawn, and every bench that holds it simulates its extracted netlist. Every other block is schematic transistors. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names. No real-number model exists yet.
 
 | Row | Limit | tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
 | osc_start, amplitude from 0.25 V | ≥ 0.05 V | 0.193 / 0.186 / 0.163 V | met |
-| osc_restart, start to 90% | ≤ 300 ns | 25.6 / 41.7 / 37.0 ns | met |
-| regulation_time at 0.3 V | ≤ 15 µs | 4.90 / 6.13 / 7.32 µs | met |
-| vout_low | ≥ 1.40 V | 1.419 / 1.423 / 1.420 V | met |
-| vout_high | ≤ 1.70 V | 1.566 / 1.494 / 1.550 V | met |
-| device_stress | ≤ 1.95 V | 1.759 / 1.758 / 1.747 V | met |
-| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.474 / 1.450 / 1.476 V | met |
-| input_power at 0.3 V, 5 µA | ≤ 100 µW | 240.7 µW (tt only) | missed |
-| offset_trimmed, 30 samples | ≤ 4 mV | 3.32 / 4.10 / 7.07 mV | missed at ss_cold and ff_hot |
-| offset_untrimmed, 30 samples | report | 17.3 / 16.5 / 16.0 mV | |
-| pg_trip | 1.10 to 1.40 V | 1.306 / 1.373 / 1.216 V | met |
-| pg_hysteresis | ≥ 10 mV | 188 / 208 / 158 mV | met |
+| osc_restart, start to 90% | ≤ 300 ns | 28.7 / 34.1 / 36.3 ns | met |
+| regulation_time at 0.3 V | ≤ 15 µs | 5.59 / 6.81 / 7.37 µs | met |
+| vout_low | ≥ 1.40 V | 1.419 / 1.424 / 1.414 V | met |
+| vout_high | ≤ 1.70 V | 1.562 / 1.497 / 1.555 V | met |
+| device_stress | ≤ 1.95 V | 1.862 / 1.800 / 1.831 V | met |
+| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.482 / 1.457 / 1.477 V | met |
+| input_power at 0.3 V, 5 µA | ≤ 100 µW | 157.3 µW (tt only) | missed |
+| offset_trimmed, 30 samples, extracted core | ≤ 4 mV | 3.48 / 2.07 / 3.56 mV | met |
+| offset_untrimmed, 30 samples, extracted core | report | 19.5 / 19.0 / 19.5 mV | |
+| pg_trip | 1.10 to 1.40 V | 1.264 / 1.328 / 1.177 V | met |
+| pg_hysteresis | ≥ 10 mV | 186 / 203 / 158 mV | met |
 | pg_start | ≤ 0.20 V | 0.043 / 0.059 / 0.022 V | met |
 | logic_reset | 0 unknown outputs | 0 | met |
-| osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | 0.150 V | met |
-| regulation_time_fast (stretch) | ≤ 5 µs at tt | 4.90 µs | met |
-| stall_stress (own row) | ≤ 1.95 V | 1.757 / 1.856 / 1.763 V | met |
-| pg_delay (own row) | ≤ 100 ns | 68.7 / 58.0 / 87.4 ns | met |
+| osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | 0.150 V | met (stretch) |
+| regulation_time_fast (stretch) | ≤ 5 µs at tt | 5.59 µs | missed (stretch) |
+| stall_stress (own row) | ≤ 1.95 V | 1.855 / 1.790 / 1.827 V | met |
+| pg_delay (own row) | ≤ 100 ns | 56.5 / 45.6 / 75.4 ns | met |
 | divider_current (own row) | ≤ 200 nA at 1.70 V | 128 / 112 / 151 nA | met |
-| osc_stop_current (own row) | ≤ 5 µA | 2.0 / 1.1 / 334 µA | missed at ff_hot |
+| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | 0.04 / 0.00 / 3.74 µA | met |
 | burst_energy (own row) | ≤ 12 V at tt | 16.0 V | missed |
+| runt_bursts (own row) | 0 | 0 / 0 / 0 | met |
 
-The model, the logic's bench around it, the flow of `trim_sar`, the drawn comparator and the planted faults are not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run at tt takes about four minutes on one core, and the whole `.ci/run` took 26 minutes on 8 cores.
+The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): 3.48 mV at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
+
+The input power at tt splits into 141.3 µW of steady bursts (13.4 V of input energy per coulomb), 16.0 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.6 µW of the total (`doc/power_budget.md`). Device stress at 0.35 V on typical and slow silicon, start-up at ff_hot from 0.25 V, the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 59.5 minutes on 8 cores.
 
 ![Cold start at tt with a 5 µA load](doc/cold_start_tt.png)
 
