@@ -64,7 +64,7 @@ def code_lines(t4, bits, done):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist, root, vreg, fixtures=()):
+def deck_text(header, netlist, vreg, fixtures=()):
     # read the latch late in the first high phase; the operating point is the reset state
     stop = CLOCK_DELAY + PERIOD / 2 + 5e-9
     read_at = CLOCK_DELAY + PERIOD / 2 - 5e-9
@@ -246,7 +246,7 @@ def main(arguments=None):
             raise BenchError(f"no fixture netlist {fixture}")
 
     # write and run the deck
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, vreg, fixtures))
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vreg, fixtures))
     print(f"running the trim search in {directory}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr

@@ -96,7 +96,7 @@ def test_check_log_stops_on_simulator_errors():
 
 def test_deck_contains_both_supplies_and_the_search_order():
     print("checking the written deck")
-    deck = cmp_trim.deck_text("header.spice", "cells.spice", "/root", 1.7)
+    deck = cmp_trim.deck_text("header.spice", "cells.spice", 1.7)
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert f"alterparam vsup = {cmp_trim.SEARCH_SUPPLY}" in deck and "alterparam vsup = 1.7" in deck
     positions = [deck.index(f"alterparam t{bit} = 1\n") for bit in (3, 2, 1, 0)]
@@ -106,9 +106,9 @@ def test_deck_contains_both_supplies_and_the_search_order():
 
 def test_deck_includes_fixture_netlists_after_the_cells():
     print("checking that a fixture netlist follows the signed-off cells")
-    deck = cmp_trim.deck_text("header.spice", "cells.spice", "/root", 1.7, ["/root/calsw.spice"])
+    deck = cmp_trim.deck_text("header.spice", "cells.spice", 1.7, ["/root/calsw.spice"])
     assert deck.index(".include cells.spice") < deck.index(".include /root/calsw.spice")
-    assert cmp_trim.deck_text("header.spice", "cells.spice", "/root", 1.7).count(".include") == 2
+    assert cmp_trim.deck_text("header.spice", "cells.spice", 1.7).count(".include") == 2
 
 
 def test_missing_fixture_fails(tmp_path, monkeypatch):
