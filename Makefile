@@ -43,7 +43,6 @@ check: all test
 
 # run each block's shortest bench at the crossings of the ranges
 crossings: all
-	@mkdir -p build/crossings
 	JOBS=$(JOBS) runs/crossings/run.sh
 
 # keep the figures of the last whole signoff run

@@ -8,6 +8,7 @@ cd "$(dirname "$0")/../.."
 config=runs/crossings/crossings.toml
 jobs=${JOBS:-1}
 status=0
+mkdir -p build/crossings
 
 # name bench corner [--at values]
 cases=(
