@@ -68,7 +68,7 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/cmp.mag
 
-build/layout/cmp.mag: layout/cmp.tcl layout/route.tcl
+build/layout/cmp.mag: layout/cmp.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null

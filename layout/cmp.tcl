@@ -61,19 +61,19 @@ set model(n) sky130_fd_pr__nfet_01v8
 set model(p) sky130_fd_pr__pfet_01v8
 set model(nvt) sky130_fd_pr__nfet_03v3_nvt
 
-# routing rules (um)
+# drawing rules (um)
 set device_gap 0.6
 set tap_size 0.6
 set track_pitch 0.7
-set trunk_pitch 0.8
-set track_gap 0.4
 set band_gap 0.4
+set trunk_pitch 0.8
+set ring_x 27.27
 set m1_stub 0.2
 set m2_stub 0.2
 set m3_width 0.33
 set m4_width 0.3
 
-source [file join [file dirname [info script]] route.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 # input pair quad, tail and dummies
 set half_w [expr {$input_w / 2.0}]
@@ -248,16 +248,97 @@ proc logic_row {well} {
 row logic_n n [logic_row n] ring
 row logic_p p [logic_row p]
 
-# supplies and symmetric net pairs
-set supplies {VSS VDD}
-set centered {TAIL}
-set balanced {CLK}
-set guarded {XP XN}
-set report_nets {XP XN OUTP OUTN INP INN TAIL}
-set pairs {XP XN OUTP OUTN INP INN BELOW BELOWN NS NR OUTNB OUTPB FS AS FIREX ABOVEX FIREB ABOVEB FIRE ABOVE}
-foreach bit {H 0 1 2 3} {
-    lappend pairs CP$bit CN$bit EP$bit EN$bit SP$bit SN$bit
+
+# metal4 trunk slots, 0.8 um apart from the axis, mirror pairs on one line
+set trunks {
+    VSS {-32 32}
+    VDD {-30 30}
+    CLK {-1 1}
+    TAIL 0
+    XP -2 XN 2
+    OUTN -4 OUTP 4
+    INN -5 INP 5
+    BELOW -6 BELOWN 6
+    OUTNB -7 OUTPB 7
+    FIREX -9 ABOVEX 9
+    FIREB -11 ABOVEB 11
+    FIRE -12 ABOVE 12
+    CPH -20 CNH 20
+    CP0 -24 CN0 24
+    CP1 -28 CN1 28
+    CP2 -33 CN2 33
+    CP3 -41 CN3 41
+    EPH -29 ENH 29
+    EP0 -34 EN0 34
+    EP1 -39 EN1 39
+    EP2 -44 EN2 44
+    EP3 -48 EN3 48
+    T4R -8
+    T1B -10 T2B 10
+    T0B -13 T3B 13
+    T1R -14 DONEB -15
+    T1 -16 T2 15
+    T0R -18 T2R 16
+    T0 -19 T3 18
+    DONER -22 T3R 19
+    DONE -23 T4 21
+    T4B 27
 }
+
+# metal3 tracks of each channel, listed outward from the row
+set tracks(quad_a.gate) {INP INN VSS CLK}
+set tracks(quad_a.drain) {{XP XN} VSS TAIL}
+set tracks(quad_b.gate) {{INP INN CLK} VSS}
+set tracks(quad_b.drain) {XP XN VSS TAIL}
+set tracks(cross_n.gate) {OUTP OUTN VSS}
+set tracks(cross_n.drain) {{XP XN} {OUTP OUTN} VSS}
+set tracks(cross_p.gate) {OUTN OUTP CLK}
+set tracks(cross_p.drain) {{XP XN} {OUTP OUTN} VDD}
+set tracks(caps.gate) {{OUTP OUTN} VSS}
+set tracks(caps.drain) {{CPH CNH} {CP0 CN0} {CP1 CN1} {CP2 CN2} {CP3 CN3} VSS}
+set tracks(logic_n.gate) {
+    {OUTP FIREX ABOVEX FIREB ABOVEB EPH ENH EP0 EN0 EP1 EN1 EP2 EN2 EP3 EN3 DONE T0 T1 T2 T3 T4}
+    {OUTN T4R T4B}
+    BELOW
+    BELOWN
+    {OUTNB OUTPB}
+    T3B
+    T2B
+    T1B
+    T0B
+    DONEB
+}
+set tracks(logic_n.drain) {
+    {BELOW BELOWN FIREB ABOVEB CPH CNH EP0 EN0 EP1 EN1 EP2 EN2 EP3 EN3 T0R T1R T3B}
+    {NS NR FIREX ABOVEX FIRE ABOVE EPH ENH CP2 CN2 DONEB T2R T3R}
+    {OUTNB CP0 CN0 CP3 CN3 DONER T0B T2B}
+    {OUTPB CP1 CN1 T1B}
+    VSS
+    T4R
+    T4B
+}
+set tracks(logic_p.gate) {
+    {OUTN FIREB ABOVEB EPH ENH EP0 EN0 EP1 EN1 EP2 EN2 EP3 EN3 DONE T0 T1 T2 T3 T4}
+    {OUTP T4B}
+    {BELOWN FIREX ABOVEX}
+    {BELOW T4R}
+    {OUTNB OUTPB}
+    T3B
+    T2B
+    T1B
+    T0B
+    DONEB
+}
+set tracks(logic_p.drain) {
+    {BELOW BELOWN FIREX ABOVEX FIREB ABOVEB CPH CNH EP0 EN0 EP1 EN1 EP2 EN2 EP3 EN3 T0R T1R T3B}
+    {OUTPB FIRE ABOVE EPH ENH SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 DONEB T2R T3R T4B}
+    {OUTNB SPH SNH CP2 CN2 DONER T0B T2B}
+    {FS AS CP0 CN0 CP3 CN3 T1B}
+    {CP1 CN1 T4R}
+    VDD
+}
+
+set report_nets {XP XN OUTP OUTN INP INN TAIL}
 
 # Exit non-zero on any error, because Magic would otherwise wait at its prompt
 if {[catch build_layout message]} {

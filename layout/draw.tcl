@@ -1,7 +1,6 @@
-# row placement and channel wiring
+# drawing procedures of the comparator core
 
 set rows {}
-set trunk_slots {}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -78,7 +77,7 @@ proc place_rows {} {
 proc add_pins {name element center} {
     global pins
     if {[lindex $element 0] eq "tap"} {
-        lappend pins [list $name A [lindex $element 1] $center tap 0]
+        lappend pins [list $name drain [lindex $element 1] $center tap 0]
         return
     }
     lassign $element - - type w l nf left gate right
@@ -86,240 +85,63 @@ proc add_pins {name element center} {
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 == 0 ? $left : $right}]
         set x [grid [expr {$center + ($i - $nf / 2.0) * $pitch}]]
-        lappend pins [list $name A $net $x $type $w]
+        lappend pins [list $name drain $net $x $type $w]
     }
     for {set i 0} {$i < $nf} {incr i} {
         set x [grid [expr {$center + ($i - ($nf - 1) / 2.0) * $pitch}]]
-        lappend pins [list $name B $gate $x $type $w]
+        lappend pins [list $name gate $gate $x $type $w]
     }
 }
 
-# give each net that spans channels a trunk
-proc net_channels {} {
-    global pins channel_pins
-    array unset channel_pins
+# place a net's trunks from their slots
+proc trunk_x {net} {
+    global trunks trunk_pitch
+    set xs {}
+    foreach slot [dict get $trunks $net] {
+        lappend xs [expr {$slot * $trunk_pitch}]
+    }
+    return $xs
+}
+
+# span each track from its net's leftmost to rightmost pin or trunk
+proc index_tracks {} {
+    global rows tracks track_of trunks pins
+    array unset track_of
+    set xs {}
     foreach pin $pins {
         lassign $pin name side net x
-        lappend channel_pins($net) [list $name.$side $x]
+        dict lappend xs $name.$side,$net $x
     }
-}
-
-proc free_slot {desired {mirror 0}} {
-    global trunk_slots trunk_pitch
-    set base [expr {round($desired / $trunk_pitch)}]
-    for {set step 0} {$step < 400} {incr step} {
-        foreach k [list [expr {$base + $step}] [expr {$base - $step}]] {
-            if {$k in $trunk_slots} continue
-            if {$mirror} {
-                if {$k == 0 || -$k in $trunk_slots} continue
-            }
-            return $k
-        }
-    }
-    error "no free trunk slot near $desired"
-}
-
-# Weigh every channel alike, so that a long finger array does not pull the trunk away.
-proc pin_mean {net} {
-    global channel_pins
-    array set xs {}
-    foreach entry $channel_pins($net) {
-        lappend xs([lindex $entry 0]) [lindex $entry 1]
-    }
-    set sum 0.0
-    foreach channel [array names xs] {
-        set sum [expr {$sum + [tcl::mathop::+ {*}$xs($channel)] / [llength $xs($channel)]}]
-    }
-    return [expr {$sum / [array size xs]}]
-}
-
-proc spans_channels {net} {
-    global channel_pins
-    set channels {}
-    foreach entry $channel_pins($net) {
-        lappend channels [lindex $entry 0]
-    }
-    return [expr {[llength [lsort -unique $channels]] > 1}]
-}
-
-proc core_extent {} {
-    global rows row_ring row_elements row_x
-    set extent 0.0
     foreach name $rows {
-        if {$row_ring($name)} break
-        foreach element $row_elements($name) center $row_x($name) {
-            set extent [expr {max($extent, abs($center) + [element_width $element] / 2.0)}]
-        }
-    }
-    return $extent
-}
-
-proc choose_trunks {} {
-    global pairs guarded supplies centered balanced channel_pins trunk trunk_slots trunk_pitch ring_x
-    array unset trunk
-    set ring_x [grid [expr {[core_extent] + 2.0}]]
-
-    # run the supplies down both core edges
-    set k [expr {int(floor(($ring_x - 1.0) / $trunk_pitch))}]
-    foreach net $supplies {
-        lappend trunk_slots $k [expr {-$k}]
-        set trunk($net) [list [expr {-$k * $trunk_pitch}] [expr {$k * $trunk_pitch}]]
-        incr k -2
-    }
-
-    # run the clock down both sides
-    foreach net $balanced {
-        set k [free_slot 0 1]
-        lappend trunk_slots $k [expr {-$k}]
-        set trunk($net) [list [expr {-$k * $trunk_pitch}] [expr {$k * $trunk_pitch}]]
-    }
-
-    # put the common source on the axis
-    foreach net $centered {
-        lappend trunk_slots 0
-        set trunk($net) 0.0
-    }
-
-    # give mirror pairs mirrored slots
-    foreach {a b} $pairs {
-        if {![info exists channel_pins($a)] || ![spans_channels $a]} continue
-        set k [free_slot [pin_mean $a] 1]
-        lappend trunk_slots $k [expr {-$k}]
-
-        # keep guarded neighbours free
-        if {$a in $guarded} {
-            foreach side {-1 1} {
-                lappend trunk_slots [expr {$k + $side}] [expr {-$k + $side}]
+        foreach side {gate drain} {
+            set channel $name.$side
+            if {![info exists tracks($channel)]} {
+                set tracks($channel) {}
+            }
+            set index 0
+            foreach track $tracks($channel) {
+                foreach net $track {
+                    if {![dict exists $xs $channel,$net]} {
+                        error "$net has no pin in $channel"
+                    }
+                    set list [dict get $xs $channel,$net]
+                    if {[dict exists $trunks $net]} {
+                        lappend list {*}[trunk_x $net]
+                    }
+                    set sorted [lsort -real $list]
+                    set track_of($channel,$net) [list $index [lindex $sorted 0] [lindex $sorted end]]
+                }
+                incr index
             }
         }
-        set trunk($a) [expr {$k * $trunk_pitch}]
-        set trunk($b) [expr {-$k * $trunk_pitch}]
-    }
-    foreach net [lsort [array names channel_pins]] {
-        if {[info exists trunk($net)] || ![spans_channels $net]} continue
-        set k [free_slot [pin_mean $net]]
-        lappend trunk_slots $k
-        set trunk($net) [expr {$k * $trunk_pitch}]
     }
 }
 
-# pack channel nets onto tracks
+# give a track its drawn extent
 proc drawn_span {lo hi} {
     set middle [expr {($lo + $hi) / 2.0}]
     set half [expr {max(($hi - $lo) / 2.0 + 0.21, 0.4)}]
     return [list [expr {$middle - $half}] [expr {$middle + $half}]]
-}
-
-proc fits {track lo hi} {
-    global track_gap
-    lassign [drawn_span $lo $hi] lo hi
-    foreach span $track {
-        lassign [drawn_span {*}[lrange $span 0 1]] l h
-        if {!($hi + $track_gap <= $l || $lo >= $h + $track_gap)} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc track_at {channel index} {
-    global tracks
-    while {[llength $tracks($channel)] <= $index} {
-        lappend tracks($channel) {}
-    }
-    return [lindex $tracks($channel) $index]
-}
-
-proc first_track {channel lo hi} {
-    global tracks
-    set index 0
-    while {![fits [track_at $channel $index] $lo $hi]} {
-        incr index
-    }
-    return $index
-}
-
-# share one track or take two neighbours
-proc pair_tracks {channel alo ahi blo bhi} {
-    set share [fits [list [list $alo $ahi]] $blo $bhi]
-    set index 0
-    while 1 {
-        set next [expr {$share ? $index : $index + 1}]
-        if {[fits [track_at $channel $index] $alo $ahi] && [fits [track_at $channel $next] $blo $bhi]} {
-            return [list $index $next]
-        }
-        incr index
-    }
-}
-
-proc put_track {channel net lo hi index} {
-    global tracks track_of
-    set track [lindex $tracks($channel) $index]
-    lappend track [list $lo $hi $net]
-    lset tracks($channel) $index $track
-    set track_of($channel,$net) [list $index $lo $hi]
-}
-
-proc assign_tracks {} {
-    global rows pairs channel_pins trunk tracks track_of
-    array unset tracks
-    array unset track_of
-    array set spans {}
-    array set crossings {}
-    foreach net [array names channel_pins] {
-        array unset xs
-        foreach entry $channel_pins($net) {
-            lassign $entry channel x
-            lappend xs($channel) $x
-        }
-        foreach channel [array names xs] {
-            set list $xs($channel)
-            if {[info exists trunk($net)]} {
-                lappend list {*}$trunk($net)
-            } elseif {[llength $list] < 2} {
-                continue
-            }
-            set sorted [lsort -real $list]
-            lappend spans($channel) [list $net [lindex $sorted 0] [lindex $sorted end]]
-        }
-    }
-    foreach name $rows {
-        foreach side {A B} {
-            set channel $name.$side
-            set tracks($channel) {}
-            if {![info exists spans($channel)]} continue
-            array unset span
-            foreach entry $spans($channel) {
-                set span([lindex $entry 0]) [lrange $entry 1 2]
-            }
-
-            # place pairs before other nets
-            foreach {a b} $pairs {
-                if {![info exists span($a)] || ![info exists span($b)]} continue
-                lassign $span($a) alo ahi
-                lassign $span($b) blo bhi
-                lassign [pair_tracks $channel $alo $ahi $blo $bhi] first second
-
-                # Alternate which net of a crossing pair takes the inner track, so that their stubs even out.
-                if {$first != $second} {
-                    if {[incr crossings($a)] % 2 == 0} {
-                        lassign [list $second $first] first second
-                    }
-                }
-                put_track $channel $a $alo $ahi $first
-                put_track $channel $b $blo $bhi $second
-                unset span($a) span($b)
-            }
-            set rest {}
-            foreach net [array names span] {
-                lappend rest [list $net {*}$span($net)]
-            }
-            foreach entry [lsort -real -index 1 $rest] {
-                lassign $entry net lo hi
-                put_track $channel $net $lo $hi [first_track $channel $lo $hi]
-            }
-        }
-    }
 }
 
 # stack rows and channels from the bottom
@@ -333,7 +155,7 @@ proc place_bands {} {
             set ring_y(top) [expr {$cursor + 0.4 + $tap_size / 2.0}]
             set cursor [expr {$cursor + 0.4 + $tap_size + 0.8}]
         }
-        set count [llength $tracks($name.B)]
+        set count [llength $tracks($name.gate)]
         if {$count == 0} {
             set y0 [expr {$cursor + 0.9}]
         } else {
@@ -341,7 +163,7 @@ proc place_bands {} {
         }
         set row_y($name) [grid $y0]
         set top [expr {$row_y($name) + $row_height($name)}]
-        set count [llength $tracks($name.A)]
+        set count [llength $tracks($name.drain)]
         if {$count == 0} {
             set cursor [expr {$top + 0.4 + $band_gap}]
         } else {
@@ -353,7 +175,7 @@ proc place_bands {} {
 proc track_y {channel index} {
     global row_y row_height track_pitch
     lassign [split $channel .] name side
-    if {$side eq "A"} {
+    if {$side eq "drain"} {
         return [grid [expr {$row_y($name) + $row_height($name) + 0.7 + $index * $track_pitch}]]
     }
     return [grid [expr {$row_y($name) - 1.1 - $index * $track_pitch}]]
@@ -452,13 +274,13 @@ proc add_length {net layer length} {
 }
 
 proc draw_wires {} {
-    global pins row_y track_of trunk m1_stub m2_stub m3_width m4_width tracks
+    global pins row_y track_of m1_stub m2_stub m3_width m4_width
     foreach pin $pins {
         lassign $pin name side net x type w
         set channel $name.$side
         if {![info exists track_of($channel,$net)]} continue
         set ty [track_y $channel [lindex $track_of($channel,$net) 0]]
-        if {$side eq "A"} {
+        if {$side eq "drain"} {
             if {$type eq "tap"} {
                 set ya [expr {$row_y($name) + 0.3}]
             } else {
@@ -506,9 +328,9 @@ proc ring_stack {x y} {
 }
 
 proc draw_trunks {} {
-    global trunk m4_width ring_y wire_length
-    foreach net [array names trunk] {
-        foreach x $trunk($net) {
+    global trunks m4_width ring_y
+    foreach net [dict keys $trunks] {
+        foreach x [trunk_x $net] {
             set ys [trunk_extent $net]
             foreach y $ys {
                 via3_at $x $y
@@ -553,15 +375,15 @@ proc draw_ring {} {
 
 # label ports on their trunks
 proc draw_labels {} {
-    global ports trunk track_of
+    global ports trunks
     set index 0
     foreach net $ports {
         incr index
-        if {![info exists trunk($net)]} {
+        if {![dict exists $trunks $net]} {
             error "port $net has no trunk to label"
         }
         set ys [lsort -real [trunk_extent $net]]
-        set x [lindex $trunk($net) 0]
+        set x [lindex [trunk_x $net] 0]
         set y [lindex $ys 0]
         set_box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         label $net c metal4
@@ -573,17 +395,15 @@ proc draw_labels {} {
 }
 
 proc build_layout {} {
-    global cell_name out_dir trunk tracks rows report_nets wire_length
+    global cell_name out_dir trunks tracks rows report_nets wire_length
     file mkdir $out_dir
     load cmp_work -silent
     place_rows
-    net_channels
-    choose_trunks
-    assign_tracks
+    index_tracks
     place_bands
-    puts "layout: [array size trunk] trunks"
+    puts "layout: [dict size $trunks] trunks"
     foreach name $rows {
-        puts "layout: $name has [llength $tracks($name.B)] gate tracks and [llength $tracks($name.A)] drain tracks"
+        puts "layout: $name has [llength $tracks($name.gate)] gate tracks and [llength $tracks($name.drain)] drain tracks"
     }
     draw_rows
     draw_ring
