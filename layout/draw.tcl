@@ -122,7 +122,8 @@ proc index_tracks {} {
             foreach track $tracks($channel) {
                 foreach net $track {
                     if {![dict exists $xs $channel,$net]} {
-                        error "$net has no pin in $channel"
+                        puts "layout: $net has no pin in $channel, track left out"
+                        continue
                     }
                     set list [dict get $xs $channel,$net]
                     if {[dict exists $trunks $net]} {
