@@ -15,6 +15,10 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc paint_centered {layer x y half_width half_height} {
+    paint_rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
 proc row {name kind elements {ring ""}} {
     global rows row_kind row_elements row_ring
     lappend rows $name
@@ -184,21 +188,21 @@ proc track_y {channel index} {
 
 # draw vias between metals
 proc via1_at {x y} {
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    paint_rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint_centered via1 $x $y 0.13 0.13
+    paint_centered m1 $x $y 0.13 0.18
+    paint_centered m2 $x $y 0.13 0.18
 }
 
 proc via2_at {x y} {
-    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    paint_rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    paint_rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    paint_centered via2 $x $y 0.14 0.14
+    paint_centered m2 $x $y 0.14 0.19
+    paint_centered m3 $x $y 0.19 0.165
 }
 
 proc via3_at {x y} {
-    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paint_rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    paint_rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
+    paint_centered via3 $x $y 0.16 0.16
+    paint_centered m4 $x $y 0.165 0.165
+    paint_centered m3 $x $y 0.21 0.165
 }
 
 # draw substrate and well taps
@@ -214,10 +218,10 @@ proc tap_at {x y well} {
     }
     paint_rect $diffusion [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $tap_size}]
     set yc [expr {$y + $half}]
-    paint_rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
-    paint_rect $contact [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-    paint_rect mcon [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-    paint_rect m1 [expr {$x - 0.145}] [expr {$yc - 0.18}] [expr {$x + 0.145}] [expr {$yc + 0.18}]
+    paint_centered li $x $yc 0.085 0.165
+    paint_centered $contact $x $yc 0.085 0.085
+    paint_centered mcon $x $yc 0.085 0.085
+    paint_centered m1 $x $yc 0.145 0.18
 }
 
 # draw a PDK device as a cell and place it
@@ -325,7 +329,7 @@ proc ring_stack {x y} {
     via1_at $x $y
     via2_at $x $y
     via3_at $x $y
-    paint_rect m3 [expr {$x - 0.4}] [expr {$y - 0.165}] [expr {$x + 0.4}] [expr {$y + 0.165}]
+    paint_centered m3 $x $y 0.4 0.165
 }
 
 proc draw_trunks {} {
