@@ -249,7 +249,7 @@ row logic_n n [logic_row n] ring
 row logic_p p [logic_row p]
 
 
-# metal4 trunk slots, 0.8 um apart from the axis, mirror pairs on one line
+# metal4 trunk slots, 0.8 um apart from the axis, mirror pairs first
 set trunks {
     VSS {-32 32}
     VDD {-30 30}
@@ -273,15 +273,24 @@ set trunks {
     EP1 -39 EN1 39
     EP2 -44 EN2 44
     EP3 -48 EN3 48
+
+    DONE -23
+    DONER -22
+    T0 -19
+    T0R -18
+    T1 -16
+    DONEB -15
+    T1R -14
+    T0B -13
+    T1B -10
     T4R -8
-    T1B -10 T2B 10
-    T0B -13 T3B 13
-    T1R -14 DONEB -15
-    T1 -16 T2 15
-    T0R -18 T2R 16
-    T0 -19 T3 18
-    DONER -22 T3R 19
-    DONE -23 T4 21
+    T2B 10
+    T3B 13
+    T2 15
+    T2R 16
+    T3 18
+    T3R 19
+    T4 21
     T4B 27
 }
 

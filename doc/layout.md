@@ -1,6 +1,6 @@
 # Comparator core layout
 
-The comparator core `cmp` (StrongARM sense amplifier, signed trim array, set-reset latch and FIRE) is one flat Magic cell drawn by `layout/cmp.tcl`. Every transistor is placed by the PDK's own Magic device procedure for its model, and every wire is painted by the script as a rectangle. The tracks of those wires are not written out one by one: procedures in `layout/route.tcl` assign each net its trunk slot and its track in each channel by the fixed rules under Wiring, which makes that file a small channel router of its own. Replacing it with a short list of explicit wires is still open. You build the cell with `make layout`, which writes build/layout/cmp.mag and build/layout/cmp.gds.
+The comparator core `cmp` (StrongARM sense amplifier, signed trim array, set-reset latch and FIRE) is one flat Magic cell drawn by `layout/cmp.tcl`. Every transistor is placed by the PDK's own Magic device procedure for its model, and every wire is painted by the script as a rectangle. The script holds the rows of devices, the trunk slot of each net and the tracks of each channel as tables, and the small procedures in `layout/draw.tcl` paint what the tables say. You build the cell with `make layout`, which writes build/layout/cmp.mag and build/layout/cmp.gds.
 
 ![Drawn comparator core](cmp_layout.png)
 
@@ -24,9 +24,11 @@ A P+ guard ring surrounds the five rows of the analog core and is tied to VSS at
 
 ## Wiring
 
-Each row has a gate channel below it and a drain channel above it. A gate is brought down on metal1 and a source or drain up on metal2, each to a horizontal metal3 track of its net in that channel. A net that reaches more than one channel gets a vertical metal4 trunk at 0.8 µm pitch, with a via3 on each of its tracks. Two nets share a track when their drawn extents are at least 0.4 µm apart.
+Each row has a gate channel below it and a drain channel above it. A gate is brought down on metal1 and a source or drain up on metal2, each to a horizontal metal3 track of its net in that channel. A net that reaches more than one channel gets a vertical metal4 trunk, with a via3 on each of its tracks.
 
-VSS and VDD each run down two trunks just inside the guard ring, mirrored about the axis, and cross every channel as a full-width track. CLK also runs down two mirrored trunks, one on each side of the axis. TAIL takes the axis itself.
+The wiring is written out in `layout/cmp.tcl` in two kinds of table. The trunk table gives each net its trunk slot, counted in steps of 0.8 µm from the axis at x = 0 (negative to the left). Each channel has a table of its tracks, listed outward from the row, with the nets that share each track. A track runs from the leftmost to the rightmost pin or trunk of its net in that channel, and a track shorter than 0.8 µm is stretched to 0.8 µm to meet the minimum metal3 area. The rows are stacked from the bottom with room for exactly the tracks listed, at 0.7 µm pitch. Nets that share a track must be at least 0.4 µm apart, measured on their stretched extents. A net listed in a channel where it has no pin is left out with a message.
+
+VSS and VDD each run down two trunks just inside the guard ring (slots ±32 and ±30) and cross every channel as a full-width track. CLK runs down slots ±1, one on each side of the axis, and TAIL takes the axis itself.
 
 ## Matching
 
@@ -34,7 +36,7 @@ The input pair is a cross-coupled quad. Each input device is split into two halv
 
 The trim capacitors are drawn as unit fingers of W = 1.68 µm and L = 0.9 µm (CPH and CNH as one finger of 0.84 µm), so the binary weights are 1, 2, 4 and 8 fingers. The N array is the mirror image of the P array, with the largest capacitor outermost and a dummy finger at each end.
 
-Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE nets, and the plate driver nets CPx, EPx, SPx against CNx, ENx, SNx) get trunks at mirrored slots. In a channel where the two do not overlap they share one track, otherwise they take two neighbouring tracks, and the inner track alternates between them from one crossing to the next. The slots next to the XP and XN trunks are kept free of other nets. XP and XN must cross once, in the drain channel of quad_b, which leaves 0.7 µm more metal2 on XN. OUTP and OUTN cross in six channels, and the trunk of OUTN is 1.4 µm longer because it takes the track farther from its row at both ends of its span. The script prints the wiring of the matched nets by layer.
+Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE nets, and the plate driver nets CPx, EPx, SPx against CNx, ENx, SNx) have mirrored trunk slots. In a channel where the two do not overlap they share one track. Otherwise they take two neighbouring tracks, and the inner track alternates between them from one channel to the next. XP and XN (slots ±2) have CLK on their inner side, alike for both, and the slots on their outer side are empty. XP and XN must cross once, in the drain channel of quad_b, which leaves 0.7 µm more metal2 on XN. OUTP and OUTN take separate tracks in the gate channels of cross_n, cross_p, logic_n and logic_p, and the trunk of OUTN is 1.4 µm longer because it takes the track farther from its row at both ends of its span. The script prints the wiring of the matched nets by layer.
 
 | Net | metal1 (µm) | metal2 (µm) | metal3 (µm) | metal4 (µm) | Extracted wiring (fF) |
 |---|---|---|---|---|---|
@@ -45,7 +47,9 @@ Nets of a mirror pair (XP and XN, OUTP and OUTN, INP and INN, the latch and FIRE
 
 ## Checks
 
-You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp` (the match and the extracted netlist, in seconds) and `signoff run signoff/cmp.toml --only drc,lvs`. The calibration switch `calsw` drives the core's inputs in the search but is not part of the drawn core, so signoff/cmp.toml lists cmp alone and the trim bench reads the schematic of `calsw` as a fixture (`--fixture build/xschem/calsw.spice`).
+You run the checks of the drawn core with `signoff extract signoff/cmp.toml cmp` (the match and the extracted netlist, in seconds) and `signoff run signoff/cmp.toml --only drc,lvs`. You can check that an edit of the script leaves the drawing unchanged with `$PYTHON_EXE layout/compare.py OLD.gds build/layout/cmp.gds`, which XORs every layer of the two files, compares their labels and exits non-zero on any difference.
+
+The calibration switch `calsw` drives the core's inputs in the search but is not part of the drawn core, so signoff/cmp.toml lists cmp alone and the trim bench reads the schematic of `calsw` as a fixture (`--fixture build/xschem/calsw.spice`).
 
 | Check | Result |
 |---|---|
@@ -69,4 +73,4 @@ The extracted netlist holds the fingers as separate devices (input halves, tail 
 
 ## Planted fault
 
-tests/faults/trim_array_on_outn.patch draws the gates of the N trim array on OUTN instead of OUTP, a slip of one net name in the row list. The [[fault]] entry in signoff/cmp.toml rebuilds the cell with `make layout`, and item `lvs:cmp` must fail on it.
+tests/faults/trim_array_on_outn.patch draws the gates of the N trim array on OUTN instead of OUTP, a slip of one net name in the row list. The track table of the caps gate channel still lists OUTP, which then has no pin there, so the script leaves that track out and draws the rest. The [[fault]] entry in signoff/cmp.toml rebuilds the cell with `make layout`, and item `lvs:cmp` must fail on it.
