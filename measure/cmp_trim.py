@@ -25,10 +25,26 @@ class BenchError(Exception):
     pass
 
 
-def decision_block(threshold, stop, read_at):
+def temperature_line(temp):
+    """Control line that sets the temperature after a reset, which restores the corner's own."""
+    return "" if temp is None else f"option temp={temp:g}\n"
+
+
+def temperature_name(temp):
+    return "the corner's temperature" if temp is None else f"{temp:g} C"
+
+
+def phase_temperatures(search_temp, use_temp, corner_temp):
+    """Temperatures that the search and the residual must set, None where the corner's own applies."""
+    def differing(temp):
+        return None if temp is None or temp == corner_temp else temp
+    return differing(search_temp), differing(use_temp)
+
+
+def decision_block(threshold, stop, read_at, temp=None):
     """Control lines that leave the latched BELOW level in $decision."""
     return f"""reset
-tran 0.2n {stop:.4g}
+{temperature_line(temp)}tran 0.2n {stop:.4g}
 meas tran level find v(below) at={read_at:.4g}
 if level > {threshold:.4g}
   set decision = 1
@@ -38,9 +54,9 @@ end
 """
 
 
-def bisect_block(name, low, high, steps, threshold, stop, read_at):
+def bisect_block(name, low, high, steps, threshold, stop, read_at, temp=None):
     """Control lines that bisect the input difference where BELOW flips."""
-    decide = decision_block(threshold, stop, read_at)
+    decide = decision_block(threshold, stop, read_at, temp)
     return f"""set low = {low:.6g}
 set high = {high:.6g}
 repeat {steps}
@@ -64,7 +80,7 @@ def code_lines(t4, bits, done):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(header, netlist, vreg, fixtures=()):
+def deck_text(header, netlist, vreg, fixtures=(), search_temp=None, use_temp=None):
     # read the latch late in the first high phase; the operating point is the reset state
     stop = CLOCK_DELAY + PERIOD / 2 + 5e-9
     read_at = CLOCK_DELAY + PERIOD / 2 - 5e-9
@@ -75,11 +91,11 @@ def deck_text(header, netlist, vreg, fixtures=()):
 
     search = f"alterparam vsup = {SEARCH_SUPPLY}\nalterparam cal = 1\n"
     search += code_lines(0, zero, 0)
-    search += decision_block(search_threshold, stop, read_at)
+    search += decision_block(search_threshold, stop, read_at, search_temp)
     search += "set d0 = $decision\nalterparam t4 = $d0\necho \"figure d0 = $d0\"\n"
     for bit in BITS:
         search += f"alterparam t{bit} = 1\n"
-        search += decision_block(search_threshold, stop, read_at)
+        search += decision_block(search_threshold, stop, read_at, search_temp)
         search += f"""if $decision = $d0
   set bit{bit} = 1
 else
@@ -92,27 +108,30 @@ echo "figure t{bit} = $bit{bit}"
     untrimmed = f"alterparam cal = 0\nalterparam t4 = 0\nalterparam done = 0\n"
     untrimmed += "".join(f"alterparam t{bit} = 0\n" for bit in BITS)
     untrimmed_search = untrimmed
-    untrimmed_search += bisect_block("search", -0.08, 0.08, 10, search_threshold, stop, read_at)
+    untrimmed_search += bisect_block("search", -0.08, 0.08, 10, search_threshold, stop, read_at, search_temp)
     untrimmed_use = f"alterparam vsup = {vreg}\n" + untrimmed
-    untrimmed_use += bisect_block("before", -0.08, 0.08, 10, use_threshold, stop, read_at)
+    untrimmed_use += bisect_block("before", -0.08, 0.08, 10, use_threshold, stop, read_at, use_temp)
 
     trimmed = "alterparam t4 = $d0\nalterparam done = 1\n"
     trimmed += "".join(f"alterparam t{bit} = $bit{bit}\n" for bit in BITS)
-    trimmed += bisect_block("after", -0.02, 0.02, 9, use_threshold, stop, read_at)
+    trimmed += bisect_block("after", -0.02, 0.02, 9, use_threshold, stop, read_at, use_temp)
 
     full_range = code_lines("$d0", full, 0)
-    full_range += bisect_block("full", -0.15, 0.15, 11, use_threshold, stop, read_at)
+    full_range += bisect_block("full", -0.15, 0.15, 11, use_threshold, stop, read_at, use_temp)
     full_range += f"alterparam vsup = {SEARCH_SUPPLY}\n"
-    full_range += bisect_block("fullsearch", -0.15, 0.15, 11, search_threshold, stop, read_at)
+    full_range += bisect_block("fullsearch", -0.15, 0.15, 11, search_threshold, stop, read_at, search_temp)
     full_range += f"alterparam vsup = {vreg}\n"
 
     final = "alterparam t4 = $d0\nalterparam done = 1\n"
     final += "".join(f"alterparam t{bit} = $bit{bit}\n" for bit in BITS)
-    final += f"alterparam vdiff = 0\nreset\ntran 0.2n {CLOCK_DELAY + 8 * PERIOD:.4g}\n"
+    final += f"alterparam vdiff = 0\nreset\n{temperature_line(use_temp)}tran 0.2n {CLOCK_DELAY + 8 * PERIOD:.4g}\n"
     final += f"write {RAW_NAME} v(below) i(vsup)\n"
 
     fixture_lines = "".join(f".include {fixture}\n" for fixture in fixtures)
-    return f"""cmp_trim: trim search at {SEARCH_SUPPLY} V, residual offset at {vreg} V
+    title = f"cmp_trim: trim search at {SEARCH_SUPPLY} V, residual offset at {vreg} V"
+    if search_temp is not None or use_temp is not None:
+        title += f", search at {temperature_name(search_temp)}, residual at {temperature_name(use_temp)}"
+    return f"""{title}
 .include {header}
 .include {netlist}
 {fixture_lines}
@@ -228,10 +247,20 @@ def supply_current(plot, start, stop):
     return float(np.mean(np.interp(grid, time, current)))
 
 
+def optional_float(text):
+    return None if text in (None, "") else float(text)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="comparator trim search")
     parser.add_argument("--fixture", action="append", default=[],
                         help="netlist of a block that drives the core but is not signed off with it")
+    parser.add_argument("--search-temp", type=float,
+                        default=optional_float(os.environ.get("SIGNOFF_SEARCH_TEMP")),
+                        help="temperature of the search in C (default: parameter search_temp, else the corner's)")
+    parser.add_argument("--use-temp", type=float,
+                        default=optional_float(os.environ.get("SIGNOFF_USE_TEMP")),
+                        help="temperature of the residual offset in C (default: parameter use_temp, else the corner's)")
     options = parser.parse_args(arguments)
     directory = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
@@ -246,8 +275,13 @@ def main(arguments=None):
             raise BenchError(f"no fixture netlist {fixture}")
 
     # write and run the deck
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vreg, fixtures))
-    print(f"running the trim search in {directory}", flush=True)
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    search_temp, use_temp = phase_temperatures(options.search_temp, options.use_temp, corner_temp)
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vreg, fixtures,
+                              search_temp, use_temp))
+    search_at = corner_temp if search_temp is None else search_temp
+    use_at = corner_temp if use_temp is None else use_temp
+    print(f"running the trim search in {directory}, search at {search_at:g} C, residual at {use_at:g} C", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)

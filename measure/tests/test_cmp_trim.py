@@ -120,3 +120,35 @@ def test_missing_fixture_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(cmp_trim.BenchError):
         cmp_trim.main(["--fixture", "build/xschem/nothing.spice"])
+
+
+def control_lines(deck):
+    return [line.strip() for line in deck.splitlines()]
+
+
+def test_deck_keeps_the_corner_temperature_by_default():
+    print("checking that a plain deck sets no temperature")
+    deck = cmp_trim.deck_text("header.spice", "cells.spice", 1.5)
+    assert "option temp" not in deck
+    assert "search at" in control_lines(deck)[0]
+
+
+def test_deck_sets_each_phase_temperature_after_every_reset():
+    print("checking the search at 0 C and the residual at 70 C")
+    lines = control_lines(cmp_trim.deck_text("header.spice", "cells.spice", 1.7, search_temp=0, use_temp=70))
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    assert resets
+    assert all(lines[index + 1].startswith("option temp=") for index in resets)
+
+    # the first decision, four bits, and the loops of the search and full-range bisections at 0 C
+    assert lines.count("option temp=0") == 1 + 4 + 1 + 1
+    # the loops of the untrimmed, trimmed and full-range bisections and the current run at 70 C
+    assert lines.count("option temp=70") == 1 + 1 + 1 + 1
+    assert "search at 0 C, residual at 70 C" in lines[0]
+
+
+def test_phase_temperatures_leave_out_the_corner_temperature():
+    print("checking which phases must set a temperature")
+    assert cmp_trim.phase_temperatures(None, None, 27.0) == (None, None)
+    assert cmp_trim.phase_temperatures(0.0, 70.0, 70.0) == (0.0, None)
+    assert cmp_trim.phase_temperatures(0.0, 70.0, 27.0) == (0.0, 70.0)
