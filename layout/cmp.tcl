@@ -67,11 +67,13 @@ set tap_size 0.6
 set track_pitch 0.7
 set band_gap 0.4
 set trunk_pitch 0.8
-set ring_x 27.27
 set m1_stub 0.2
 set m2_stub 0.2
 set m3_width 0.33
 set m4_width 0.3
+
+# Keep the guard ring 2 um outside the caps row, the widest row inside it.
+set ring_x 27.27
 
 source [file join [file dirname [info script]] draw.tcl]
 
