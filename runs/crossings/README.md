@@ -2,6 +2,6 @@
 
 The locked corners pair slow transistors with cold, low input and high passives, and fast transistors with hot, high input and low passives. The tables here run each block's shortest bench where the specification's ranges cross those pairings: slow and cold at 0.35 V, fast and hot at 0.25 V, and the passives opposite to the transistors (corners `ss_lowrc` and `ff_highrc` of `crossings.toml`). `make crossings` runs every case, and `runs/crossings/run.sh NAME ...` runs some. Each table's first line names the command that made it. Every figure is from schematic transistors, except that the comparator core is its extracted layout wherever a bench holds it (`cmp_trim` and `top`), because signoff/weirboost.toml gives cmp its layout.
 
-A case with no table has not been run yet.
+A case with no table has not been run yet. A first line that ends in (failed) means that `signoff sim` exited non-zero, which it does when a row is missed as well as when a run breaks, so read the table below it.
 
 The trim is searched once, possibly cold, and then used hot. Corners `ss_search_cold` and `ff_search_cold` take ss or ff silicon with the supply, passives and vreg of ss_cold or ff_hot, a temperature of 70 °C and the parameter `search_temp = 0`. The `cmp_trim` bench reads that parameter (or its own option `--search-temp`, with `--use-temp` for the residual) and runs the search, its untrimmed offset and its full range at 0 °C, and the untrimmed and trimmed offsets at vreg, the full range at vreg and the supply current at 70 °C. Without them both phases run at the corner's own temperature, as in the sign-off rows. These two cases run 30 mismatch samples, where the others run 10. Note that supply_shift_mv then holds the shift from the search at 0 °C to the use at 70 °C, and is not the supply shift alone.
