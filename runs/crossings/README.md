@@ -6,6 +6,8 @@ A case with no table has not been run yet. A first line that ends in (failed) me
 
 The trim is searched once, possibly cold, and then used hot. Corners `ss_search_cold` and `ff_search_cold` take ss or ff silicon with the supply, passives and vreg of ss_cold or ff_hot, a temperature of 70 °C and the parameter `search_temp = 0`. The `cmp_trim` bench reads that parameter (or its own option `--search-temp`, with `--use-temp` for the residual) and runs the search, its untrimmed offset and its full range at 0 °C, and the untrimmed and trimmed offsets at vreg, the full range at vreg and the supply current at 70 °C. Without them both phases run at the corner's own temperature, as in the sign-off rows. These two cases run 30 mismatch samples, where the others run 10. Note that supply_shift_mv then holds the shift from the search at 0 °C to the use at 70 °C, and is not the supply shift alone.
 
+Both cases were run by `runs/crossings/run.sh cmp_trim_ss_search_cold cmp_trim_ff_search_cold` with one job, on the extracted comparator core and the schematic of calsw.
+
 | Case | offset_trimmed, 30 samples (at most 4 mV) | Untrimmed offset at 70 °C | Status |
 |---|---|---|---|
 | cmp_trim_ss_search_cold | 0.04 to 4.34 mV | 0.55 to 18.67 mV | missed by one sample (code +8) |
