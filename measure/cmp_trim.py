@@ -20,6 +20,11 @@ RAW_NAME = "cmp_trim.raw"
 FIGURE = re.compile(r"^figure\s+(\w+)\s*=\s*(\S+)")
 FAILURES = ("timestep too small", "singular matrix", "no such vector", "error:", "failed")
 
+# Cap the step of each decision run at 2 ns instead of the 0.2 ns print step. The
+# truncation control still resolves the clock edge, and the quiet wait before the
+# read took most of the points.
+MAX_STEP = 2e-9
+
 
 class BenchError(Exception):
     pass
@@ -44,7 +49,7 @@ def phase_temperatures(search_temp, use_temp, corner_temp):
 def decision_block(threshold, stop, read_at, temp=None):
     """Control lines that leave the latched BELOW level in $decision."""
     return f"""reset
-{temperature_line(temp)}tran 0.2n {stop:.4g}
+{temperature_line(temp)}tran 0.2n {stop:.4g} 0 {MAX_STEP:.4g}
 meas tran level find v(below) at={read_at:.4g}
 if level > {threshold:.4g}
   set decision = 1
