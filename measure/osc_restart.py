@@ -83,10 +83,13 @@ def measure(plot):
     control = plot["i(vctl)"]
 
     grid, envelope = tank.envelope(time, drain, ENVELOPE_WINDOW)
-    starts, on_currents, on_powers, charges = [], [], [], []
+    secondary_grid, secondary = tank.envelope(time, (plot["v(sp)"] - plot["v(sn)"]) / 2, ENVELOPE_WINDOW)
+    starts, on_currents, on_powers, charges, peaks = [], [], [], [], []
     energy = net_charge = 0.0
     for enable, rise, fall in found:
         starts.append(restart_time(grid, envelope, enable, fall))
+        inside = (secondary_grid >= enable) & (secondary_grid < enable + PERIOD)
+        peaks.append(secondary[inside].max())
         on_currents.append(mean(time, pump, rise, fall))
         on_powers.append(mean(time, input_power, rise, fall))
         charge = integral(time, pump, enable, enable + PERIOD)
@@ -126,6 +129,7 @@ def measure(plot):
         "neg_v": negative,
         "neg_refresh_v": refreshed,
         "freq_mhz": frequency / 1e6,
+        "sec_peak_v": max(peaks),
     }
 
 

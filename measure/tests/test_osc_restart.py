@@ -9,20 +9,24 @@ STEP = 50e-12
 ENABLES = (0.5e-6, 1.5e-6)
 
 
-def plot(growths=(10e-9, 30e-9), frequency=150e6, length=22e-6):
+def plot(growths=(10e-9, 30e-9), frequency=150e6, length=22e-6, ratios=(2.3, 2.3)):
     time = np.concatenate([np.arange(0, 2.2e-6, STEP), np.arange(2.2e-6, length, 10e-9)])
     clock = np.where((time % 250e-9) < 125e-9, 1.5, 0.0)
     gate = np.full_like(time, -0.2)
     amplitude = np.zeros_like(time)
+    secondary = np.zeros_like(time)
     running = np.zeros(time.shape, bool)
-    for enable, growth in zip(ENABLES, growths):
+    for enable, growth, ratio in zip(ENABLES, growths, ratios):
         inside = (time >= enable + 2e-9) & (time < enable + 125e-9)
         gate[inside] = 1.0
         running |= inside
         amplitude[inside] = 0.25 * (1 - np.exp(-(time[inside] - enable) / growth))
+        secondary[inside] = ratio * amplitude[inside]
     return {
         "time": time,
         "v(dp)": 0.3 + amplitude * np.sin(2 * np.pi * frequency * time),
+        "v(sp)": -0.1 + secondary * np.sin(2 * np.pi * frequency * time),
+        "v(sn)": -0.1 - secondary * np.sin(2 * np.pi * frequency * time),
         "v(vin)": np.full_like(time, 0.3),
         "v(fg)": gate,
         "v(ckin)": clock,
@@ -47,6 +51,7 @@ def test_figures_of_a_known_burst_train():
     assert abs(figures["neg_v"] + 0.2) < 0.001
     assert abs(figures["neg_refresh_v"] + 0.3) < 0.001
     assert abs(figures["freq_mhz"] - 150) < 2
+    assert abs(figures["sec_peak_v"] - 0.575) < 0.01
 
 
 def test_free_run_is_not_a_burst():
@@ -66,6 +71,23 @@ def test_worst_burst_is_taken_in_either_order():
     second = osc_restart.measure(plot(growths=(10e-9, 30e-9)))["t90_ns"]
     assert first > 60 and second > 60
     assert abs(first - second) < 3
+
+
+def test_largest_secondary_is_taken_in_either_order():
+    print("checking that the larger secondary peak wins in both orders")
+    first = osc_restart.measure(plot(ratios=(3.0, 2.0)))["sec_peak_v"]
+    second = osc_restart.measure(plot(ratios=(2.0, 3.0)))["sec_peak_v"]
+    # the slower burst reaches 98% of its final swing
+    assert abs(first - 0.75) < 0.02
+    assert abs(second - 0.75) < 0.02
+
+
+def test_missing_secondary_fails():
+    print("checking that a run without the secondaries fails")
+    data = plot()
+    del data["v(sn)"]
+    with pytest.raises(KeyError):
+        osc_restart.measure(data)
 
 
 def test_control_current_lowers_net_charge():
