@@ -17,6 +17,7 @@ BURST_DIFF_V = 0.05
 BURST_GAP_S = 30e-9
 BURSTS_NEEDED = 3
 GATE_THRESHOLD = 0.4
+GATE_RELEASE = 0.1
 MERGE_GAP = 10e-9
 HALF_BURST = 62.5e-9
 RING_DOWN = 50e-9
@@ -69,15 +70,21 @@ def bursts(time, differential, threshold=BURST_DIFF_V, gap=BURST_GAP_S):
     return list(zip(starts, ends))
 
 
-def gate_pulses(time, gate, threshold=GATE_THRESHOLD, merge=MERGE_GAP):
-    """(rise, fall) of every complete interval where the footer gate is above threshold."""
+def gate_pulses(time, gate, threshold=GATE_THRESHOLD, release=GATE_RELEASE, merge=MERGE_GAP):
+    """(rise, fall) of every complete pulse of the footer gate, from a rise through threshold
+    to the next fall through release."""
     high = gate > threshold
     rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
-    falls = np.flatnonzero(~high[1:] & high[:-1]) + 1
+    # The amplitude bound lowers the run level towards VIN inside a burst, so a burst
+    # ends only when the gate heads for NEG.
+    low = gate < release
+    falls = np.flatnonzero(low[1:] & ~low[:-1]) + 1
     pulses = []
     for rise in rises:
         later = falls[falls > rise]
         if not later.size:
+            continue
+        if pulses and time[rise] < pulses[-1][1]:
             continue
         # ringing just after a pulse belongs to that pulse
         if pulses and time[rise] - pulses[-1][1] < merge:

@@ -174,6 +174,26 @@ def test_gate_pulse_below_threshold_is_ignored():
     assert len(top.gate_pulses(time, gate)) == 6
 
 
+def test_run_level_dip_inside_a_burst_is_no_runt():
+    print("checking that a burst whose run level dips towards VIN stays one pulse")
+    time, gate, *_ = burst_train(runt_width=70e-9)
+    for start in (0.53e-6, 0.56e-6, 0.59e-6):
+        gate[(time >= start) & (time < start + 12e-9)] = 0.3
+    pulses = top.gate_pulses(time, gate)
+    assert len(pulses) == 6
+    assert pulses[0][1] - pulses[0][0] == pytest.approx(125e-9, abs=1e-9)
+    assert top.runts(pulses, 0.0) == []
+
+
+def test_gate_back_at_neg_splits_a_burst():
+    print("checking that a gate that falls through the release level ends its pulse")
+    time, gate, *_ = burst_train(runt_width=70e-9)
+    gate[(time >= 0.56e-6) & (time < 0.58e-6)] = -0.3
+    pulses = top.gate_pulses(time, gate)
+    assert len(pulses) == 7
+    assert len(top.runts(pulses, 0.0)) == 2
+
+
 def test_ringing_after_a_burst_joins_it():
     print("checking that a gate bounce 1 ns after a burst is no runt")
     time, gate, *_ = burst_train(runt_width=70e-9)
