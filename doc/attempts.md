@@ -25,6 +25,7 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 
 - First whole circuit: VOUT 0.717 V at 11.9 us, no regulation (12 us copy of the top bench, ff_hot, 0.25 V, 5 uA, schematic).
 - After the changes to nbias and ctl: 0.731 V at 12 us. No change was made for this limit.
+- With the amplitude bound in ctl, which stays inactive at this amplitude: 0.713 V at 11.5 us, 11.4 to 11.6 mA in the free run (`signoff sim build/dev/scratch.toml top12 --corner ff_hot --at vdd=0.25 --at iload=5u -j 1`, a 12 us copy of the top bench, schematic). No change was made for this limit.
 
 ## Stopped input current at ff_hot, 5 uA target, and NEG in -0.15 to -0.25 V
 

@@ -7,7 +7,18 @@ At ff_hot with a 0.25 V input and a 5 uA load, the free run drew 9 to 12 mA, VIN
 The native pair has a threshold slightly below zero at ff_hot, so both devices conduct through most of each cycle and the footer, at the input voltage during the free run, passes far more current than the tank turns into swing. The doubler, charging an empty reservoir, loads the secondaries heavily at the same time.
 
 ## Fix
-None yet. Holding NEG over the gaps and the changes to ctl did not move this case (0.717 V at 11.9 us before, 0.731 V at 12 us after).
+None yet. Holding NEG over the gaps and the changes to ctl did not move this case (0.717 V at 11.9 us before, 0.731 V at 12 us after). The amplitude bound in ctl does not act here either, because the secondary stays far below its 0.68 V detector: the free run still draws 11.4 to 11.6 mA, and VOUT reaches 0.713 V at 11.5 us.
+
+The footer sets the headroom of the pair. With FG at VIN (0.228 V) the common source sits at 0.080 V and the primary swings only 0.14 V per side. A diagnostic copy of the 12 us run, with FG held by an ideal source inside a scratch copy of the osc netlist (not a design change), gave:
+
+| FG | Input current | Common source | Secondary peak | VOUT at 3 us |
+|---|---|---|---|---|
+| 0.12 V | 8.5 mA | 0.118 V | 0.195 V | 0.013 V |
+| 0.17 V | 10.2 mA | 0.095 V | 0.263 V | 0.090 V |
+| 0.228 V (VIN, the design) | 11.5 mA | 0.080 V | 0.302 V | 0.250 V |
+| 0.50 V | 14.3 mA | 0.048 V | 0.372 V | 0.759 V |
+
+A lower footer gate only starves the tank, because the native pair conducts through most of each cycle whatever the footer does. A gate above VIN in the early free run lifts VOUT three times faster. No node above VIN exists that early: the first doubler stage reaches only 0.11 to 0.32 V, and VH follows VOUT 0.6 V lower. A footer gate pulled up from VOUT while PG is low would need a stacked or well-switched pull-up, because the same node meets NEG in regulation.
 
 ## Run
-A 12 us copy of the top bench under build/, `signoff sim` at ff_hot with `--at vdd=0.25 --at iload=5u`, schematic, before and after the changes to nbias and ctl.
+`signoff sim build/dev/scratch.toml top12 --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/w6_a` with the amplitude bound, where the scratch configuration includes signoff/weirboost.toml and adds a 12 us copy of the top bench, schematic. The table comes from ngspice runs of copies of that run folder, cut to 3 us. A 12 us copy of the top bench under build/, `signoff sim` at ff_hot with `--at vdd=0.25 --at iload=5u`, schematic, before and after the changes to nbias and ctl.
