@@ -19,7 +19,9 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - A lower run level for the footer gate, VH less one lvt diode, to bound the tank: the pump current while running fell from 293 uA to 227 uA at tt and the burst energy rose from 16.0 V to 17.4 V per coulomb (`osc_restart`, scratch configuration), so it was not kept and no top run was made with it.
 - Peak detector on SP and SN (lvt, W = 4 um, L = 0.5 um) switching the source of M51 between VH and VIN through W = 240 um and a W = 40 um native: the restart bursts at tt and 0.35 V still peaked at 0.83 V on the secondary, and the typical burst at 0.3 V was bounded too, so the burst energy at tt rose from 16.0 V to 23.4 V per coulomb (`osc_restart` deck of a signoff run folder with the ctl netlist edited, run by ngspice outside signoff, tt and ss_cold at 0.35 V, tt at 0.3 V).
 - Same with a regular-threshold detector (W = 8 um, L = 1 um), which stays off below about 0.68 V, and the M51 source ramped through W = 8 um and lowered through a W = 4 um native: stress 1.886 V at tt and 1.805 V at ss_cold in the restart bench at 0.35 V, burst energy at tt and 0.3 V 15.9 V per coulomb (same method). Ramps of W = 4 um gave 1.847 V and 1.756 V, but 16.2 V per coulomb at tt, so W = 8 um was kept.
-- The bound of the line above in `ctl`, whole circuit: 1.908 V at tt and 1.909 V at ss_cold, the stage-3 flying capacitor (FB against SN), VOUT at most 1.588 V, met against 1.95 V and missed against the design's 1.80 V (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/a1_top_C`, schematic).
+- The bound of the line above in `ctl`, whole circuit: 1.908 V at tt and 1.909 V at ss_cold, the stage-3 flying capacitor (FB against SN), VOUT at most 1.588 V (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/a1_top_C`, schematic). Its native M74 leaked 2.9 uA into VIN at ff_hot, so it was not kept as it stood.
+- M74 driven from a copy of LIM resting at NEG, whose inverter never switched: 1.958 V at tt and 1.993 V at ss_cold, missed (same command, `a5_top_C`).
+- The bounded run level held on 30 pF between bursts, M73 W = 3 um, M74 W = 8 um: 1.889 V at tt and 1.900 V at ss_cold, but the input power at tt, 0.3 V and 5 uA rose to 163.0 uW against 156.6 uW, because the held level sagged through the free run and recovered too slowly, so it was reverted (same command, `a4_top_C`, and `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/a4_top_tt5`).
 
 ## Regulation from 0.25 V at ff_hot, 15 us (the specification's time at every corner)
 
