@@ -36,7 +36,7 @@ xt1 vin dp sp 0 xfmr
 xt2 vin dn sn 0 xfmr
 xpump vin vpump_out sp sn 0 pump
 xres vout 0 cres
-xctl ckin clk pg cal below neg fg ctl_vout 0 vin sp sn ctl
+xctl ckin clk pg cal below neg fg ctl_vout 0 vin ctl
 xnbias sp sn neg vout 0 nbias
 
 * currents for the figures, and every net of a kit device for the stress
@@ -48,7 +48,6 @@ xnbias sp sn neg vout 0 nbias
 .save v(xctl.pd) v(xctl.pug) v(xctl.rc) v(xctl.rcb) v(xctl.rnl) v(xctl.rnlb) v(xctl.rp)
 .save v(xctl.rpb) v(xctl.rpd) v(xctl.rpn) v(xctl.run) v(xctl.vh) v(xctl.x1)
 .save v(xctl.na2) v(xctl.nv1) v(xctl.rpdb) v(xctl.vpcb)
-.save v(xctl.ad) v(xctl.ad1) v(xctl.ad2) v(xctl.lim) v(xctl.limn) v(xctl.fgs)
 .save v(xnbias.fa) v(xnbias.fb) v(xosc.cs) v(xosc.pgb) v(xosc.pgh) v(xosc.pm) v(xosc.pu)
 .save v(xpump.v1) v(xpump.v2) v(xpump.xs1.fa) v(xpump.xs1.fb) v(xpump.xs2.fa) v(xpump.xs2.fb)
 .save v(xpump.xs3.fa) v(xpump.xs3.fb)

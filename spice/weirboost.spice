@@ -12,7 +12,7 @@ xres vout vss cres
 xneg sp sn neg vout vss nbias
 
 * burst control
-xctl ckin clk pg cal fire neg fg vout vss vin sp sn ctl
+xctl ckin clk pg cal fire neg fg vout vss vin ctl
 xpgd vout pg vss pgd
 
 * regulation loop

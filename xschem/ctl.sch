@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} -120 900 0 0 {name=l212 lab=RNLB}
 C {devices/lab_pin.sym} -80 930 0 1 {name=l213 lab=NA2}
 C {devices/lab_pin.sym} -80 900 0 1 {name=l214 lab=NEG}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M51 W=480 L=0.2 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 0 1 {name=l215 lab=FGS}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l215 lab=VH}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l216 lab=PUG}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l217 lab=FG}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l218 lab=VH}
@@ -408,78 +408,3 @@ C {devices/lab_pin.sym} 2540 1330 0 0 {name=l950 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 1300 0 0 {name=C19 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1270 0 0 {name=l951 lab=VH}
 C {devices/lab_pin.sym} 2620 1330 0 0 {name=l952 lab=VSS}
-C {devices/ipin.sym} -600 -400 0 0 {name=p11 lab=SP}
-C {devices/ipin.sym} -600 -370 0 0 {name=p12 lab=SN}
-T {Amplitude bound} 3000 -760 0 0 0.4 0.4 {}
-T {M64, M65 W=8u L=1u, regular threshold: pull AD down on every secondary peak above about 0.68 V, which the typical secondary at 0.3 V (0.64 V) stays below, so the bound leaves the tt burst alone. M66 W=0.42u L=4u recharges AD within a few cycles once the peaks fall} 3000 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -560 0 0 {name=M64 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -590 0 1 {name=l953 lab=AD}
-C {devices/lab_pin.sym} 2980 -560 0 0 {name=l954 lab=SP}
-C {devices/lab_pin.sym} 3020 -530 0 1 {name=l955 lab=VSS}
-C {devices/lab_pin.sym} 3020 -560 0 1 {name=l956 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 -560 0 0 {name=M65 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3140 -590 0 1 {name=l957 lab=AD}
-C {devices/lab_pin.sym} 3100 -560 0 0 {name=l958 lab=SN}
-C {devices/lab_pin.sym} 3140 -530 0 1 {name=l959 lab=VSS}
-C {devices/lab_pin.sym} 3140 -560 0 1 {name=l960 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -560 0 0 {name=M66 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3260 -530 0 1 {name=l961 lab=AD}
-C {devices/lab_pin.sym} 3220 -560 0 0 {name=l962 lab=NEG}
-C {devices/lab_pin.sym} 3260 -590 0 1 {name=l963 lab=VH}
-C {devices/lab_pin.sym} 3260 -560 0 1 {name=l964 lab=VH}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 -560 0 0 {name=C20 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3360 -590 0 0 {name=l965 lab=AD}
-C {devices/lab_pin.sym} 3360 -530 0 0 {name=l966 lab=VSS}
-T {M67 to M72: three inverters from VH, LIM high while the peaks exceed the bound} 3000 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -380 0 0 {name=M67 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -350 0 1 {name=l967 lab=AD1}
-C {devices/lab_pin.sym} 2980 -380 0 0 {name=l968 lab=AD}
-C {devices/lab_pin.sym} 3020 -410 0 1 {name=l969 lab=VH}
-C {devices/lab_pin.sym} 3020 -380 0 1 {name=l970 lab=VH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -280 0 0 {name=M68 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -310 0 1 {name=l971 lab=AD1}
-C {devices/lab_pin.sym} 2980 -280 0 0 {name=l972 lab=AD}
-C {devices/lab_pin.sym} 3020 -250 0 1 {name=l973 lab=VSS}
-C {devices/lab_pin.sym} 3020 -280 0 1 {name=l974 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 -380 0 0 {name=M69 W=4 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3140 -350 0 1 {name=l975 lab=AD2}
-C {devices/lab_pin.sym} 3100 -380 0 0 {name=l976 lab=AD1}
-C {devices/lab_pin.sym} 3140 -410 0 1 {name=l977 lab=VH}
-C {devices/lab_pin.sym} 3140 -380 0 1 {name=l978 lab=VH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 -280 0 0 {name=M70 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3140 -310 0 1 {name=l979 lab=AD2}
-C {devices/lab_pin.sym} 3100 -280 0 0 {name=l980 lab=AD1}
-C {devices/lab_pin.sym} 3140 -250 0 1 {name=l981 lab=VSS}
-C {devices/lab_pin.sym} 3140 -280 0 1 {name=l982 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 -380 0 0 {name=M71 W=16 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3260 -350 0 1 {name=l983 lab=LIM}
-C {devices/lab_pin.sym} 3220 -380 0 0 {name=l984 lab=AD2}
-C {devices/lab_pin.sym} 3260 -410 0 1 {name=l985 lab=VH}
-C {devices/lab_pin.sym} 3260 -380 0 1 {name=l986 lab=VH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -280 0 0 {name=M72 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3260 -310 0 1 {name=l987 lab=LIM}
-C {devices/lab_pin.sym} 3220 -280 0 0 {name=l988 lab=AD2}
-C {devices/lab_pin.sym} 3260 -250 0 1 {name=l989 lab=VSS}
-C {devices/lab_pin.sym} 3260 -280 0 1 {name=l990 lab=VSS}
-T {M73 W=2u on LIMN and M74 W=4u L=0.5u native: M73 lifts FGS, the source of M51, and with it the footer gate from VIN to VH in about 15 ns, and M74 lowers it towards VIN while LIM is high, so the footer gate hovers where the peaks reach the bound. At W=240u the envelope overshot to 0.83 V at tt with a 0.35 V input before the detector acted. With its gate on LIM, which rests at VSS, M73 took 60 ns to lift the gate at ss_cold with VH near 0.75 V, the weak bursts let NEG decay to -0.16 V, and the loop fell out of regulation with 5 uA from 0.25 V. M74 returns its charge to VIN} 3000 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -80 0 0 {name=M73 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -50 0 1 {name=l991 lab=FGS}
-C {devices/lab_pin.sym} 2980 -80 0 0 {name=l992 lab=LIMN}
-C {devices/lab_pin.sym} 3020 -110 0 1 {name=l993 lab=VH}
-C {devices/lab_pin.sym} 3020 -80 0 1 {name=l994 lab=VH}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3120 -80 0 0 {name=M74 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 3140 -110 0 1 {name=l995 lab=FGS}
-C {devices/lab_pin.sym} 3100 -80 0 0 {name=l996 lab=LIMN}
-C {devices/lab_pin.sym} 3140 -50 0 1 {name=l997 lab=VIN}
-C {devices/lab_pin.sym} 3140 -80 0 1 {name=l998 lab=VSS}
-T {M75 lvt W=4u L=1u and M76 regular W=0.42u L=4u, VH to NEG: LIMN, a copy of LIM that rests at NEG, drives the native M74, because with its gate at VSS it leaked 2.9 uA from VH into VIN at ff_hot. AD2 swings only down to VSS, which leaves M76 on, so M76 is long and M75 wins. A regular-threshold M75 left LIMN below -0.2 V for a whole burst, and at L=0.35u it leaked enough into NEG to lift the stopped current at ff_hot to 7.6 uA} 3240 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -380 0 0 {name=M75 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3380 -350 0 1 {name=l991 lab=LIMN}
-C {devices/lab_pin.sym} 3340 -380 0 0 {name=l992 lab=AD2}
-C {devices/lab_pin.sym} 3380 -410 0 1 {name=l993 lab=VH}
-C {devices/lab_pin.sym} 3380 -380 0 1 {name=l994 lab=VH}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 -280 0 0 {name=M76 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 -310 0 1 {name=l995 lab=LIMN}
-C {devices/lab_pin.sym} 3340 -280 0 0 {name=l996 lab=AD2}
-C {devices/lab_pin.sym} 3380 -250 0 1 {name=l997 lab=NEG}
-C {devices/lab_pin.sym} 3380 -280 0 1 {name=l998 lab=NEG}

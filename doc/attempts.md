@@ -23,6 +23,7 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - M74 driven from a copy of LIM resting at NEG, whose inverter never switched: 1.958 V at tt and 1.993 V at ss_cold, missed (same command, `a5_top_C`).
 - The bounded run level held on 30 pF between bursts, M73 W = 3 um, M74 W = 8 um: 1.889 V at tt and 1.900 V at ss_cold, but the input power at tt, 0.3 V and 5 uA rose to 163.0 uW against 156.6 uW, because the held level sagged through the free run and recovered too slowly, so it was reverted (same command, `a4_top_C`, and `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/a4_top_tt5`).
 - The copy of LIM now switches (M75 lvt W = 4 um, L = 1 um, M76 W = 0.42 um, L = 4 um): 1.918 V at tt and 1.910 V at ss_cold, the stage-3 flying capacitor, met against 1.95 V and missed against the design's 1.80 V, with 155.9 uW at tt, 0.3 V and 5 uA (same commands, `a8_top_C` and `a8_top_tt5`).
+- M73 on LIMN, W = 2 um: 1.886 V at tt and 1.912 V at ss_cold, 158.4 uW at tt, but regulation lost at ss_cold from 0.25 V with 5 uA (VOUT 1.360 V at the end, `signoff sim signoff/weirboost.toml top --corner ss_cold --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/a11_top_ss25`), so the bound was withdrawn and `ctl` is as before. Three attempts at this limit are now recorded.
 
 ## Regulation from 0.25 V at ff_hot, 15 us (the specification's time at every corner)
 
