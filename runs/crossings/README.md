@@ -12,3 +12,18 @@ Both cases were run by `runs/crossings/run.sh cmp_trim_ss_search_cold cmp_trim_f
 |---|---|---|---|
 | cmp_trim_ss_search_cold | 0.04 to 4.34 mV | 0.55 to 18.67 mV | missed by one sample (code +8) |
 | cmp_trim_ff_search_cold | 0.04 to 3.56 mV | 0.08 to 19.45 mV | met |
+
+The `osc_start` and `osc_restart` cases were run by `JOBS=2 runs/crossings/run.sh` with the eight names of their tables, on the circuit of commit a3fc5ce, whose blocks these benches hold are unchanged since. Each ran 10 mismatch samples.
+
+| Case | Figures | Status |
+|---|---|---|
+| osc_start, ss_cold at 0.35 V | amplitude 0.270 V | met |
+| osc_start, ff_hot at 0.25 V | amplitude 0.163 V | met |
+| osc_start, ss_lowrc | amplitude 0.196 V (165 MHz) | met |
+| osc_start, ff_highrc | amplitude 0.149 V | met |
+| osc_restart, ss_cold at 0.35 V | t90 27.5 ns, stopped current 0.03 uA, 11.3 V per coulomb | met |
+| osc_restart, ff_hot at 0.25 V | no net charge reaches VOUT held at 1.70 V, so no figure | missed |
+| osc_restart, ss_lowrc | t90 28.0 ns, stopped current 0.07 uA, 10.9 V per coulomb | met |
+| osc_restart, ff_highrc | t90 37.7 ns, stopped current 3.37 uA | met |
+
+The stretch row at 0.2 V is stated at typical silicon only, so its absence at ss_lowrc and ff_highrc (where the bench also tries 0.2 V and the envelope never settles) is not a miss. The same holds for the burst energy, a row at tt only, which these tables print at every crossing (231 V per coulomb at ff_highrc, where the pump barely exceeds the held 1.70 V). The case at ff_hot and 0.25 V is the start-up case that signoff/pending lists: from 0.25 V, fast and hot silicon cannot push charge into 1.70 V.

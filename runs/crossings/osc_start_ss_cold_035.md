@@ -1,0 +1,5 @@
+<!-- written by runs/crossings/run.sh: signoff sim runs/crossings/crossings.toml osc_start --corner ss_cold -j 2 --samples 10 --out build/crossings/osc_start_ss_cold_035 --at vdd=0.35 (ran) -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| The oscillator, loaded by its transformers and pump, reaches steady amplitude from an open-circuit input of 0.25 V behind 2 ohm: the single-ended primary amplitude, printed only once the envelope has held within 2% for 50 cycles. Schematic transistors. | at least 0.05 | 0.27001 | V | ss_cold vdd=0.35 | 0.27001 | 0.27001 | met on the schematic |
+| Oscillation from 0.2 V at typical. | at least 0.05 | 0.27001 | V | ss_cold vdd=0.35 | 0.27001 | 0.27001 | met on the schematic (stretch) |
