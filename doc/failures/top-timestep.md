@@ -29,7 +29,36 @@ The last snubber was also put into nbias for one top run at tt, 0.3 V and 5 uA (
 Trapezoidal damping in the bench (`.option xmu`) was rejected because it damps the tank as well. In the top run at tt, 0.3 V and 5 uA, xmu = 0.45 cut the gaps to 182 points per period but left the run time at 413 s, and moved the input power from 134.7 uW to 146.7 uW, the regulation time from 5.64 us to 6.88 us and the burst energy from 13.3 V to 14.4 V per coulomb. With xmu = 0.40 the input power was 161.2 uW.
 
 ## Fix
-None yet. The ringing is physical but far below any figure, so the useful fixes remove its source rather than the tolerance. Only two changes in the table come close to the old count: a quiet VOUT and a resistive load on the secondaries. A supply for the clocked parts of ctl and cmp that is filtered from VOUT (a kit resistor and a local capacitor), so that the edge currents no longer kick the pump output, is the next candidate. A resistive load on the secondaries costs burst energy and is not wanted.
+The clocked blocks now run from their own supplies, each filtered from VOUT by the `vfil` cell (1.37 kohm of res_high_po and 10 pF of cap_mim_m3_1). One filter feeds ctl and one feeds cmp, so the footer gate charge that ctl draws through its VH diode at a burst start never dips the comparator's supply. The edge charge is taken from the local capacitor, and VOUT sees it spread over 14 ns, which no longer rings the secondaries. calsw, pgd, vdiv, nbias, the pump and the reservoir stay on VOUT.
+
+Both filters are needed. Points per clock period in the gaps from 8 to 14 us, counted on scratch copies of the top run at tt, 0.3 V and 5 uA stopped at 14 us:
+
+| Filtered supplies | Points per clock period |
+|---|---|
+| none (whole run, 6 to 46 us) | 234 |
+| cmp only, 25 pF | 207 |
+| ctl only, 25 pF | 213 |
+| ctl and cmp, 25 pF each | 121 |
+| ctl and cmp, 10 pF each | 124 |
+| ctl and cmp, 5 pF each | 132 |
+
+The remaining gap count is close to its floor. The bench's 10 ns print step caps the time step at 10 ns, which gives 25 points a period, and the two clock edges each take about 40 points while ctl and cmp switch. The 10 pF filter was chosen because every picofarad of filter is charged from VOUT at cold start. With 25 pF each the rise of VOUT from 0.1 to 0.6 V took 15 % longer, and with 10 pF 6 % longer. The filters hold ctl's supply 4 to 7 mV below VOUT on average and the comparator's about 2 mV. A clock edge dips them by about 4 mV and 9 mV, and a burst start dips ctl's by up to 70 mV while the VH store recharges.
+
+The top run is still slower than the five minutes that the plan allows, because most of its points now fall in the free run of cold start and in the bursts:
+
+| Top run, tt, 0.3 V, 5 uA | Before | 25 pF filters | 10 pF filters |
+|---|---|---|---|
+| Run time, one core alone | 537 s | 507 s | 486 s |
+| Accepted time points | 100,432 | 92,508 | 89,827 |
+| Free run to PG | 28.0 k (to 2.67 us) | | 37.3 k (to 3.70 us) |
+| Search to DONE | 3.5 k | | 2.6 k |
+| Regulation to 46 us | 68.9 k | | 49.9 k |
+| Points per gap period | 234 | 120 | 122 |
+| Points per burst period | 2,517 | 2,460 | 2,471 |
+
+Each burst period costs about 2,500 points and the ring-down after it about 340, so the ten bursts of regulation cost 28 k points and the free run 10 points per nanosecond. An estimate of the local truncation error from the saved node voltages ranks SP and SN first during the free run, ahead of the flying nodes of the doubler. Loading SP and SN with 200 ohm each to VSS cut the free run from 2,450 to 1,364 points per clock period, and 50 ohm across each bond wire left it at 2,490, so the common-mode ringing of the secondaries, excited by the doubler switching every half cycle, also holds the step inside bursts. A resistive load on the secondaries costs milliwatts and was not kept. Both experiments were one scratch run each over the first 1.5 us.
+
+The cold start is slower with the filters (PG at 3.70 us against 2.67 us, regulation at 6.57 us against 5.59 us). The cause is a latch of ctl that decides the end of the free run (see Cold-start latch of ctl at a low supply), and it accounts for 9 k of the added points.
 
 ## Run
-`signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, schematic, on the present circuit and on the circuit before NEG was held over the gaps. The step counts per clock period come from the time vector of `top.raw`. The table comes from `ngspice -b` on the scratch decks, which are not part of the project.
+Whole runs: `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/NAME`, schematic, with NAME base_tt before the change and q_tt after it. The 25 pF figures come from the first cut of `vfil` in the same command. Points per period: `python3 -m measure.steps build/signoff/NAME/spec/top/tt_iload_5u_vdd_0.3/top.raw --start 8e-6`, which counts the accepted points of each whole clock period and calls a period a gap when FG stays below 0 V. The filter comparison and the free-run experiments were `ngspice -b` on scratch copies of the run deck under build/gap, which are not part of the project. The first figures of this note (412 s and 262 s) came from the same command on the circuit before and after NEG was held over the gaps, and the table under What was tried from the scratch decks described there.
