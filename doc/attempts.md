@@ -76,3 +76,12 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - XP and XN reset switches reduced to W = 0.42, L = 0.5 to lower the clock kick: 4.73 mV at ff_hot, 2 of 30 samples over 4 mV (`signoff sim signoff/weirboost.toml cmp_trim --corner ff_hot --samples 30 -j 1`, schematic). The kick fell only from 0.37 V to 0.29 V, so the switches went back to W = 1, L = 0.5.
 - Drawn core with the earlier schematic (array on XP and XN, L = 0.7), extracted (layout/cmp.tcl, capacitor fingers of 0.84 µm, input quad): 0.04 to 2.38 mV at tt and 0.04 to 3.01 mV at ff_hot over 30 samples (`signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30 -j 1`). ss_cold was not finished before the array moved.
 - Drawn core with the array on OUTN and OUTP (f1f4cec), extracted: 0.04 to 3.48 mV at tt and 0.04 to 3.56 mV at ff_hot over 30 samples, met (`signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30 -j 1 --out build/signoff/cmp2_C`). ss_cold was not run.
+
+## Top run time, at most 5 minutes on one core (the plan's figure)
+
+Unless stated, the run is `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/NAME` alone on one core, schematic.
+
+- Snubber of 0.3 pF and 100 ohm from SP and from SN to VSS inside nbias: 427 s against 412 s, 225 points per gap period (scratch configuration, not kept).
+- Trapezoidal damping `.option xmu = 0.45` in the bench: 413 s, with 182 points per gap period, but the input power moved from 134.7 uW to 146.7 uW, so it was rejected.
+- ctl and cmp on their own RC-filtered supplies, 1.37 kohm and 25 pF each: 507 s against 537 s for the circuit before it on the same machine that day, 92,508 points, gaps from 234 to 120 points per clock period (NAME fil_tt against base_tt).
+- The same filters at 10 pF: 486 s, 89,827 points, 122 points per gap period (NAME q_tt). The free run of cold start now holds 37 k points and the ten bursts of regulation about 28 k.
