@@ -1,13 +1,13 @@
 # Burst held for 400 ns by a clock stalled high (open)
 
 ## What was seen
-In the stalled-clock run at tt, a burst started on the clock edge at 25.0 us, just before the clock stopped high, and the footer gate stayed up for 408 ns instead of about 150 ns. VOUT rose from 1.41 V to 1.734 V, above the 1.70 V band, and the stall stress rose from 1.855 V to 1.911 V, now across the stage-3 flying capacitor of the pump (FB against SN). The limit of 1.95 V is still met.
+In the stalled-clock run at tt, with ctl and cmp on filtered supplies (a trial that was not kept), a burst started on the clock edge at 25.0 us, just before the clock stopped high, and the footer gate stayed up for 408 ns instead of about 150 ns. VOUT rose from 1.41 V to 1.734 V, above the 1.70 V band, and the stall stress rose from 1.855 V to 1.911 V, now across the stage-3 flying capacitor of the pump (FB against SN). The limit of 1.95 V is still met.
 
 ## Cause
-CLKD, the delayed copy of the clock edge that ends a burst under a stalled clock, takes about 400 ns at tt instead of the design's 150 ns. DLY charges at about 1.7 V/us through the three L = 8 um devices of the chain and crosses the threshold of the next inverter near 0.75 V. The run before the filtered supplies had the same ramp, but there VOUT was above the trip at the 25.0 us edge and no burst started, so the long delay was never exercised. The filters shifted the phase of regulation by some clock periods, and the bench now catches the case it was written for.
+CLKD, the delayed copy of the clock edge that ends a burst under a stalled clock, takes about 400 ns at tt instead of the design's 150 ns. DLY charges at about 1.7 V/us through the three L = 8 um devices of the chain and crosses the threshold of the next inverter near 0.75 V. The run before the filtered supplies had the same ramp, but there VOUT was above the trip at the 25.0 us edge and no burst started, so the long delay was never exercised. The filters shifted the phase of regulation by some clock periods, and that run caught the case the bench was written for. The present circuit has the same delay, so the case stands.
 
 ## Fix
 None yet. The delay belongs to ctl. A stronger chain, or a smaller capacitor on DLY, would bring it to 150 ns, and the stall run should then be repeated at every corner.
 
 ## Run
-`signoff sim signoff/weirboost.toml stall --corner tt --at iload=5u -j 1`, schematic, after the filtered supplies. The run before them was the same deck without the filters, run with `ngspice -b` under build/gap, and gave 1.8552 V, the figure of the whole signoff run.
+`signoff sim signoff/weirboost.toml stall --corner tt --at iload=5u -j 1`, schematic, on the trial with filtered supplies, which was not kept. The run before them was the same deck without the filters, run with `ngspice -b` under build/gap, and gave 1.8552 V, the figure of the whole signoff run.

@@ -1,7 +1,7 @@
 # Cold-start latch of ctl at a low supply (open)
 
 ## What was seen
-With the clocked blocks on filtered supplies, the top run at tt, 0.3 V and 5 uA raised PG at 3.70 us instead of 2.67 us and regulated at 6.57 us instead of 5.59 us. The delay builds up while VOUT climbs from 0.7 to 0.9 V. That climb took 0.6 us before the change and 1.5 us after it, with FG held near 0.13 V instead of following VH.
+With the clocked blocks on filtered supplies (a trial that was not kept), the top run at tt, 0.3 V and 5 uA raised PG at 3.70 us instead of 2.67 us and regulated at 6.57 us instead of 5.59 us. The delay builds up while VOUT climbs from 0.7 to 0.9 V. That climb took 0.6 us before the change and 1.5 us after it, with FG held near 0.13 V instead of following VH.
 
 The delay does not scale with the change. Adding or removing 0.5 pF on VOUT moved PG by 16 ns, and a clock delayed by 60 ns or 125 ns moved it by 3 ns. But every one of the following moved PG to between 3.5 and 4.0 us:
 
@@ -9,7 +9,7 @@ The delay does not scale with the change. Adding or removing 0.5 pF on VOUT move
 |---|---|
 | none | 2.67 us |
 | 10 pF hung on VOUT through 1.37 kohm, blocks left on VOUT | 3.59 us |
-| both filters at 10 pF (the present circuit) | 3.70 us |
+| both filters at 10 pF (the trial circuit) | 3.70 us |
 | both filters at 5 pF | 3.61 us |
 | both filters at 5 pF, reservoir cut by 10 pF so that VOUT carries the same capacitance | 3.51 us |
 | both filters at 25 pF | 3.96 us |

@@ -29,9 +29,9 @@ The last snubber was also put into nbias for one top run at tt, 0.3 V and 5 uA (
 Trapezoidal damping in the bench (`.option xmu`) was rejected because it damps the tank as well. In the top run at tt, 0.3 V and 5 uA, xmu = 0.45 cut the gaps to 182 points per period but left the run time at 413 s, and moved the input power from 134.7 uW to 146.7 uW, the regulation time from 5.64 us to 6.88 us and the burst energy from 13.3 V to 14.4 V per coulomb. With xmu = 0.40 the input power was 161.2 uW.
 
 ## Fix
-The clocked blocks now run from their own supplies, each filtered from VOUT by the `vfil` cell (1.37 kohm of res_high_po and 10 pF of cap_mim_m3_1). One filter feeds ctl and one feeds cmp, so the footer gate charge that ctl draws through its VH diode at a burst start never dips the comparator's supply. The edge charge is taken from the local capacitor, and VOUT sees it spread over 14 ns, which no longer rings the secondaries. calsw, pgd, vdiv, nbias, the pump and the reservoir stay on VOUT.
+None kept. The candidate was to run the clocked blocks from their own supplies, each filtered from VOUT by a `vfil` cell (1.37 kohm of res_high_po and 10 pF of cap_mim_m3_1), one for ctl and one for cmp, with calsw, pgd, vdiv, nbias, the pump and the reservoir left on VOUT. The edge charge is then taken from the local capacitor, and VOUT sees it spread over 14 ns, which no longer rings the secondaries. It quietened the gaps but saved only about 10 % of a top run, and it moved the cold start onto the slow branch of a ctl latch (Cold-start latch of ctl at a low supply), so it was not kept. The figures below describe that trial.
 
-Both filters are needed. Points per clock period in the gaps from 8 to 14 us, counted on scratch copies of the top run at tt, 0.3 V and 5 uA stopped at 14 us:
+In that trial both filters were needed. Points per clock period in the gaps from 8 to 14 us, counted on scratch copies of the top run at tt, 0.3 V and 5 uA stopped at 14 us:
 
 | Filtered supplies | Points per clock period |
 |---|---|
