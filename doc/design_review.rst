@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - The trim is found at VOUT 1.03 to 1.40 V and used at 1.40 to 1.70 V, and the capacitive trim step scales with I/gm.
      - serious
      - ``cmp_trim`` searches at VOUT = 1.05 V and measures the residual at the corner's VOUT, so the supply gap lies inside the row.
-     - ``cmp_trim``; the 0 C search with 70 C use is a crossing still to be recorded under ``runs/``.
+     - ``cmp_trim``; the 0 C search with 70 C use is recorded under ``runs/crossings`` on the extracted core over 30 samples: 3.56 mV on ff silicon, and 4.34 mV on ss silicon in one sample (code +8), listed under ``crossings`` in ``signoff/pending``.
    * - R5
      - A clock that stops after a "below" decision would run the oscillator for ever and take VOUT far over the stress row.
      - serious
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - W4
      - Device stress reaches 2.031 V at ss_cold and 1.996 V at tt with a 0.35 V input and 1 uA, across a stage-3 flying capacitor of the pump. The locked corners reach 0.35 V only at ff_hot.
      - serious
-     - None yet. A bounded tank amplitude is the planned fix.
+     - None yet. A peak detector on SP and SN that lowered the footer's run level in ``ctl`` brought the stress to 1.886 V at tt and 1.912 V at ss_cold, but it lost regulation at ss_cold from 0.25 V with 5 uA (VOUT ended at 1.360 V), so it was withdrawn. Its runs are in the failure notes on the bound.
      - Not built yet: ``stress_035`` in ``signoff/pending`` (2.031 V at tt and 2.050 V at ss_cold).
    * - W5
      - The trimmed offset misses at ss_cold (4.10 mV) and ff_hot (7.07 mV), and at tt with another draw of samples (4.73 mV). The offset moves by -4.5 to +2.5 mV between the search supply and the rail at ff_hot.
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - W6
      - At ff_hot and 0.25 V the free run draws 11.4 mA, VIN sags to 0.225 V behind 2 ohm, and VOUT reaches only 0.70 V at 11.5 us.
      - serious
-     - None yet.
+     - None yet. With the footer gate forced in a scratch run, VOUT at 3 us is 0.013 V with the gate at 0.12 V, 0.250 V at 0.228 V (VIN, as designed) and 0.759 V at 0.50 V, so a gate above VIN early in the free run would start it, but no node above VIN exists that early. The withdrawn amplitude bound (W4) never acts in this case.
      - Not built yet: ``start_025`` in ``signoff/pending``.
    * - A1
      - The floor of the input energy per coulomb is about 8.5 V with an ideal pair and 10.3 V with the first one, so the 12 V budget leaves 10 to 15 %.
@@ -146,11 +146,11 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - Placement and wiring that differ between the two sides of the sense amplifier add a systematic offset and unequal trim steps.
      - minor
      - The drawn core is mirrored about its axis, the input pair is a cross-coupled quad with dummies, the trim arrays are mirror images with end dummies, mirror nets take mirrored trunks and shared tracks, and a guard ring surrounds the core.
-     - ``signoff/cmp.toml`` row ``offset_trimmed`` on the extracted core; ``make layout`` prints the wiring of XP, XN, OUTP and OUTN.
+     - ``signoff/cmp.toml`` row ``offset_trimmed`` on the extracted core; ``make layout`` prints the wiring of XP, XN, OUTP and OUTN. The trunk slots and channel tracks are written out as tables in the layout script, and the GDS drawn from those tables is identical to the one drawn before by procedures that chose them (``layout/compare.py``, zero differences).
    * - T1
      - With NEG at -0.5 V the footer is hard off, so nothing damps the stopped tank. Each clock edge draws a current pulse from VOUT that rings the secondaries in common mode at about 700 MHz, which doubles the simulator's points in the gaps and takes a top run from about 4 to 7 to 17 minutes.
      - minor
-     - None yet. A filtered copy of VOUT for the clocked parts of ``ctl`` and ``cmp`` is the proposed fix.
+     - None kept. RC-filtered supplies for ``ctl`` and ``cmp`` halved the points in the gaps but saved only about 10 % of a top run, whose points now fall in the free run and the bursts, and they moved the cold start onto the slow branch of a latch in ``ctl``, so they were not kept.
      - ``doc/failures/top-timestep.md``; ``top_runtime`` in ``signoff/pending``.
    * - V1
      - At tt, 0.3 V and 5 uA the current from VOUT is 5 uA of load, 1.5 uA in 1 MOhm, 0.2 uA in the divider and 1.3 to 1.7 uA in the extracted comparator, before the clock, PG and logic, against 7.9 uA in all. The footer gate takes another 7.8 to 8.3 pC a burst, 1.6 to 1.8 uA at about 212 000 bursts a second. At 12 V per coulomb that is 115 to 122 uW, and even at the 10.3 V floor 99 to 105 uW.
@@ -160,7 +160,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - V2
      - At ss_cold with a 0.35 V input and VOUT at 1.65 V, NEG is pumped to -0.74 V in the free run and -0.67 V after a burst, and M33 and M34 of ``ctl`` (RPN against NEG) reach 1.958 V, because RPN is kicked 0.30 V above VH at each burst-start clock edge.
      - serious
-     - None yet. Small capacitors on RP and RPN, as on NB and N1, and a junction clamp that holds at 0 C with the 0.35 V secondary.
+     - None yet. Small capacitors on RP and RPN, as on NB and N1, and a junction clamp that holds at 0 C with the 0.35 V secondary. The withdrawn amplitude bound (W4) left 1.955 V on M33 and M34 with VOUT held at 1.65 V.
      - Not built yet: ``stress_035`` in ``signoff/pending``.
    * - V3
      - On the extracted core the trim step is 1.51 to 1.67 mV at ss_cold and the range 22.7 to 25.1 mV, so an untrimmed offset of 27 mV (3.4 sigma at the planned 8 mV) would be left at 4 mV.
