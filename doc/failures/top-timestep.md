@@ -62,3 +62,15 @@ The cold start is slower with the filters (PG at 3.70 us against 2.67 us, regula
 
 ## Run
 Whole runs: `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/NAME`, schematic, with NAME base_tt before the change and q_tt after it. The 25 pF figures come from the first cut of `vfil` in the same command. Points per period: `python3 -m measure.steps build/signoff/NAME/spec/top/tt_iload_5u_vdd_0.3/top.raw --start 8e-6`, which counts the accepted points of each whole clock period and calls a period a gap when FG stays below 0 V. The filter comparison and the free-run experiments were `ngspice -b` on scratch copies of the run deck under build/gap, which are not part of the project. The first figures of this note (412 s and 262 s) came from the same command on the circuit before and after NEG was held over the gaps, and the table under What was tried from the scratch decks described there.
+
+The other corners at 5 uA, with the filters against the same deck without them (the latter by `ngspice -b` on a copy under build/gap, post script `measure.top`). Times are alone on one core but on a loaded machine, so the point counts compare better.
+
+| Run, 5 uA | Points before | Points after | Time after | t_reg | VOUT after | Stress after | Input power after |
+|---|---|---|---|---|---|---|---|
+| ss_cold, 0.25 V | 163,598 | 130,734 | 709 s | 11.50 us (11.07) | 1.422 to 1.494 V | 1.792 V | 175.1 uW (176.9) |
+| ss_cold, 0.30 V | 117,748 | 77,424 | 421 s | 7.00 us (6.81) | 1.430 to 1.551 V | 1.858 V | 118.6 uW (120.0) |
+| ff_hot, 0.35 V | 117,743 | 104,717 | 557 s | 5.08 us (5.11) | 1.418 to 1.555 V | 1.826 V | 503.9 uW (523.0) |
+| ff_hot, 0.30 V | 207,177 | 193,865 | 1170 s | 7.55 us (7.31) | 1.418 to 1.496 V | 1.767 V | 926.2 uW (983.7) |
+| stall, tt | 107,114 | 103,431 | 618 s | | | 1.911 V (1.855) | |
+
+Figures in parentheses are from the run without the filters. The stall stress rose because the run now catches a burst on the edge where the clock stops high (see Burst held for 400 ns by a clock stalled high). Commands: `signoff sim signoff/weirboost.toml top --corner C --at iload=5u -j 1` and `signoff sim signoff/weirboost.toml stall --corner tt --at iload=5u -j 1`, schematic with the extracted comparator.
