@@ -20,7 +20,7 @@ The package carries two transformers (primary 8.5 nH, secondary 80 nH, k = 0.75,
 
 At cold start, the footer gate FG is pulled to VIN inside `osc` and the tank starts from the input step. The doubler chain charges the reservoir. Once VOUT can drive logic, `ctl` takes FG to its run level, which is a diode below VOUT. When VOUT passes the power-good trip, the free run stops at once because the logic holds CAL high in reset, and FG goes to NEG. Two clocks later, `trim_sar` searches the comparator trim with the inputs shorted to VREF and ends with DONE high and CAL low.
 
-In regulation, the comparator samples FB (12/29 of VOUT) against VREF on each rising clock edge. When VOUT is below 1.45 V, the comparator raises FIRE as soon as it has decided, and the oscillator runs until the clock falls (125 ns after the edge). A burst never starts on the level that the latch holds from the edge before, because that level goes only to the logic. A burst also ends 150 ns after a clock that stalls high, and none starts while the clock stalls low.
+In regulation, the comparator samples FB (12/29 of VOUT) against VREF on each rising clock edge. When VOUT is below 1.45 V, the comparator raises FIRE as soon as it has decided, and the oscillator runs until the clock falls (125 ns after the edge). A burst never starts on the level that the latch holds from the edge before, because that level goes only to the logic. A burst also ends after a clock that stalls high, about 400 ns after the edge at tt against the design's 150 ns (listed in `signoff/pending`), and none starts while the clock stalls low.
 
 Each burst takes FG from NEG to VIN from the input, tops it up to its run level from VOUT, and returns it to VSS before NEG. `nbias` pumps NEG from both secondaries during every burst, and n+ junctions bound it near −0.6 V right after a refresh. It holds near −0.5 V through a 20 µs gap, so the stopped native footer passes nanoamperes at tt and ss_cold and about 1 µA at ff_hot.
 
@@ -34,7 +34,7 @@ Each burst takes FG from NEG to VIN from the input, tops it up to its run level 
 | `pump` | SPICE | three `dbl` stages |
 | `cres` | xschem | 300 pF of MIM |
 | `nbias` | xschem | cross-coupled negative pump driven by SP and SN, 0.5 pF flying capacitors, 50 pF store, NEG bounded by four n+ junctions |
-| `ctl` | xschem | clock buffer, rising-edge delay of 150 ns, burst gate on FIRE, footer driver between NEG and VH (VOUT less a diode, 50 pF), footer gate precharge from VIN |
+| `ctl` | xschem | clock buffer, rising-edge delay (about 400 ns at tt, designed for 150 ns), burst gate on FIRE, footer driver between NEG and VH (VOUT less a diode, 50 pF), footer gate precharge from VIN |
 | `pgd` | xschem | inverter-threshold detector with hysteresis, about 0.15 µA at 1.5 V |
 | `vdiv` | xschem | 29 segments of res_xhigh_po with MIM across each side |
 | `calsw` | xschem | FB switch and input short for calibration |
