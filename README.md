@@ -23,7 +23,7 @@ At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a sm
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone (commit fc4a265, whose circuits are those of this commit), and its table and values are kept in `runs/signoff/`. The comparator core `cmp` is drawn, and every bench that holds it simulates its extracted netlist. Every other block is schematic transistors. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names. No real-number model exists yet.
+Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone (commit 1c0a005), and its table and values are kept in `runs/signoff/`. The comparator core `cmp` is drawn, and every bench that holds it simulates its extracted netlist. Every other block is schematic transistors. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names. No real-number model exists yet.
 
 | Row | Limit | tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from the whole `signoff run signoff/weirboost.toml` tha
 
 The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): 3.48 mV at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
 
-The input power at tt splits into 141.3 µW of steady bursts (13.4 V of input energy per coulomb), 16.0 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.6 µW of the total (`doc/power_budget.md`). Device stress at 0.35 V on typical and slow silicon, start-up at ff_hot from 0.25 V, the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 59.5 minutes on 8 cores.
+The input power at tt splits into 141.3 µW of steady bursts (13.4 V of input energy per coulomb), 16.0 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.6 µW of the total (`doc/power_budget.md`). Device stress at 0.35 V on typical and slow silicon, start-up at ff_hot from 0.25 V, the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 36.9 minutes on 8 cores (commit 1c0a005).
 
 ![Cold start at tt with a 5 µA load](doc/cold_start_tt.png)
 

@@ -43,7 +43,7 @@ Each burst takes FG from NEG to VIN from the input, tops it up to its run level 
 
 ## Characteristics
 
-The figures come from the whole `signoff run` that `.ci/run` made on 2026-12-23 in a fresh clone (commit fc4a265), kept in `runs/signoff/`, with the block figures from the same run's logs. The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and capacitance) and ff_hot (0.35 V, 70 °C, low resistance and capacitance). A row that names 0.30 V or 0.25 V is run at that input at every corner. The `cmp` figures are extracted and all the others are schematic.
+The figures come from the whole `signoff run` that `.ci/run` made on 2026-12-23 in a fresh clone (commit 1c0a005), kept in `runs/signoff/`, with the block figures from the same run's logs. The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and capacitance) and ff_hot (0.35 V, 70 °C, low resistance and capacitance). A row that names 0.30 V or 0.25 V is run at that input at every corner. The `cmp` figures are extracted and all the others are schematic.
 
 | Parameter | Condition | tt / ss_cold / ff_hot | Limit |
 |---|---|---|---|

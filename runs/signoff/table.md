@@ -1,4 +1,4 @@
-<!-- copied from build/signoff/weirboost/spec/table.md of the whole signoff run that .ci/run made on 2026-12-23 in a fresh clone (commit fc4a265) -->
+<!-- copied by make record from build/signoff/weirboost/spec/table.md, written by signoff run -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | The oscillator, loaded by its transformers and pump, reaches steady amplitude from an open-circuit input of 0.25 V behind 2 ohm: the single-ended primary amplitude, printed only once the envelope has held within 2% for 50 cycles. Schematic transistors. | at least 0.05 | 0.16349 | V | ff_hot vdd=0.25 | 0.16349 | 0.19302 | met on the schematic |
