@@ -13,6 +13,13 @@ Both cases were run by `runs/crossings/run.sh cmp_trim_ss_search_cold cmp_trim_f
 | cmp_trim_ss_search_cold | 0.04 to 4.34 mV | 0.55 to 18.67 mV | missed by one sample (code +8) |
 | cmp_trim_ff_search_cold | 0.04 to 3.56 mV | 0.08 to 19.45 mV | met |
 
+The two `cmp_trim` cases with the passives opposite to the transistors were run by `JOBS=2 runs/crossings/run.sh cmp_trim_ss_lowrc cmp_trim_ff_highrc` at commit 9137f0a, 10 mismatch samples each, on the extracted comparator core and the schematic of calsw.
+
+| Case | offset_trimmed, 10 samples (at most 4 mV) | Untrimmed offset | Status |
+|---|---|---|---|
+| cmp_trim_ss_lowrc | 0.04 to 1.99 mV | 2.11 to 13.36 mV | met |
+| cmp_trim_ff_highrc | 0.04 to 1.76 mV | 1.17 to 11.80 mV | met |
+
 The `osc_start` and `osc_restart` cases were run by `JOBS=2 runs/crossings/run.sh` with the eight names of their tables, on the circuit of commit a3fc5ce, whose blocks these benches hold are unchanged since. Each ran 10 mismatch samples.
 
 | Case | Figures | Status |
