@@ -13,15 +13,22 @@ rteg teg vin 2
 vvref vref_source 0 0.6
 rvref vref_source vref 1k
 
-* clock that stops high at 17.06 us for 3 us, then low at 23.19 us for 3 us
-* Both stops start and end inside a clock phase of the same level, so every edge is the pulse's own.
+* clock that stops high at the first burst after 17 us for 3 us, then low at 23.19 us for 3 us
+* The high stop is armed by FIRE, so a burst has always just started when the clock stops. The low stop
+* starts and ends inside a low phase, so its edges are the pulse's own.
 vpulse pulse 0 pulse(0 1.5 0 2n 2n 123n 250n)
-vrun run 0 pwl(0 1 17.06u 1 17.061u 0 20.06u 0 20.061u 1 23.19u 1 23.191u 0 26.19u 0 26.191u 1)
-vstuck stuck 0 pwl(0 0 17.06u 0 17.061u 1.5 20.06u 1.5 20.061u 0)
-bclock clock_source 0 v = v(run) * v(pulse) + v(stuck)
+barm 0 armed i = (time > 17u && v(xdut.fire) > 0.75 && v(armed) < 1) ? 1m : 0
+carm armed 0 1p
+rarm armed 0 1e12
+btimer 0 timer i = (v(armed) > 0.5 && v(timer) < 1.2) ? 1p / 3u : 0
+ctimer timer 0 1p
+rtimer timer 0 1e12
+bstuck stuck 0 v = (v(armed) > 0.5 && v(timer) < 1) ? 1.5 : 0
+vlow low 0 pwl(0 0 23.19u 0 23.191u 1 26.19u 1 26.191u 0)
+bclock clock_source 0 v = (1 - v(low)) * (v(stuck) > 0.75 ? 1.5 : v(pulse))
 rclock clock_source ckin 50
 
-* load with a 30 uA step at 16 us so that BELOW is set when the clock stops
+* load with a 30 uA step at 16 us, so that bursts follow soon after
 cload vout 0 10p
 rload vout 0 1meg
 bload vout 0 i = {iload} * (1 - exp(-v(vout) / 0.05))
