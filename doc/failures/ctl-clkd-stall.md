@@ -7,7 +7,14 @@ In the stalled-clock run at tt, with ctl and cmp on filtered supplies (a trial t
 CLKD, the delayed copy of the clock edge that ends a burst under a stalled clock, takes about 400 ns at tt instead of the design's 150 ns. DLY charges at about 1.7 V/us through the three L = 8 um devices of the chain and crosses the threshold of the next inverter near 0.75 V. The run before the filtered supplies had the same ramp, but there VOUT was above the trip at the 25.0 us edge and no burst started, so the long delay was never exercised. The filters shifted the phase of regulation by some clock periods, and that run caught the case the bench was written for. The present circuit has the same delay, so the case stands.
 
 ## Fix
-None yet. The delay belongs to ctl. A stronger chain, or a smaller capacitor on DLY, would bring it to 150 ns, and the stall run should then be repeated at every corner.
+The stall bench now stops the clock high at the first FIRE after 17 us, so the long burst is exercised at every corner whatever the phase of regulation. The delay itself is unchanged and stays open against the design's 150 ns. A shorter delay must still exceed the 125 ns high phase at ff_hot, where the chain is fastest.
+
+| Corner | Burst under the stalled clock | Highest VOUT | Stall stress |
+|---|---|---|---|
+| tt | 379 ns | 1.717 V | 1.903 V (stage-3 flying capacitor, FB against SN) |
+| ss_cold | 600 ns | 1.628 V | 1.833 V (M33 of ctl, RPN against NEG) |
 
 ## Run
-`signoff sim signoff/weirboost.toml stall --corner tt --at iload=5u -j 1`, schematic, on the trial with filtered supplies, which was not kept. The run before them was the same deck without the filters, run with `ngspice -b` under build/gap, and gave 1.8552 V, the figure of the whole signoff run.
+The trial: `signoff sim signoff/weirboost.toml stall --corner tt --at iload=5u -j 1`, schematic, on the trial with filtered supplies, which was not kept. The run before them was the same deck without the filters, run with `ngspice -b` under build/gap, and gave 1.8552 V, the figure of the whole signoff run.
+
+The table: `signoff sim signoff/weirboost.toml stall --corner C --at iload=5u -j 1 --out build/signoff/stall2_C` with the armed stall, extracted comparator core and schematic elsewhere, commit of the bench change. ff_hot was not run with it outside the whole signoff run.
