@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - A clock that stops after a "below" decision would run the oscillator for ever and take VOUT far over the stress row.
      - serious
      - The burst needs CLK high and the delayed clock low, so a clock stalled high ends the burst and one stalled low starts none.
-     - ``stall`` bench, the project's row ``stall_stress``.
+     - ``stall`` bench, the project's row ``stall_stress``. The bench stops the clock high at the start of a burst, so CLKD ends that burst at every corner (379 ns at tt and 600 ns at ss_cold, against the design's 150 ns, listed as ``budget_stall_delay`` in ``signoff/pending``).
    * - R6
      - Ideal bridge outputs driving trim and calibration switches would give them more gate drive than the chip has.
      - serious
