@@ -50,7 +50,7 @@ xnbias sp sn neg vout 0 nbias
 .save v(xctl.na2) v(xctl.nv1) v(xctl.rpdb) v(xctl.vpcb)
 .save v(xnbias.fa) v(xnbias.fb) v(xosc.cs) v(xosc.pgb) v(xosc.pgh) v(xosc.pm) v(xosc.pu)
 .save v(xpump.v1) v(xpump.v2) v(xpump.xs1.fa) v(xpump.xs1.fb) v(xpump.xs2.fa) v(xpump.xs2.fb)
-.save v(xpump.xs3.fa) v(xpump.xs3.fb)
+.save v(xpump.xs3.fa) v(xpump.xs3.fb) v(xpump.xs3.ma) v(xpump.xs3.mb)
 
 .include $ROOT/spice/xfmr.spice
 .include $ROOT/spice/pump.spice
