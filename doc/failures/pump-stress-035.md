@@ -11,11 +11,11 @@ The last stage is its own leaf, `dbl3`. Each of its flying capacitors is two 3.6
 
 With the stack, the stage-3 capacitors hold at most 1.462 V at tt and 1.407 V at ss_cold, and the pump's worst pair is a stage-2 flying capacitor at 1.596 V. The worst pair of the circuit is then XN of the drawn comparator against VSS, 1.931 V at both corners, so the row is met with 19 mV to spare. The design's 1.80 V is still missed there and on M33 and M34 of `ctl` (RPN against NEG, 1.829 V at tt and 1.886 V at ss_cold), which this change does not touch.
 
-The stack leaves the typical burst almost as it was. At tt with 0.3 V and 5 uA, the input power is 157.45 uW against 157.32 uW before, at 13.38 V against 13.41 V per coulomb of steady bursts, with the time to regulation at 5.595 us and no runt. In `osc_restart` at tt and 0.3 V, the burst energy is 16.14 V per coulomb against 16.04 V, and 16.10 V with the same circuit and its capacitor instances listed in reverse order, so about 0.04 V of that difference is numerical scatter. Resistors of about 0.5, 1 and 20 Mohm gave 16.26, 16.18 and 16.21 V, with no trend, so 2 Mohm was kept. At ff_hot with 0.35 V and 5 uA, the stress is 1.826 V (1.827 V before) and the lowest VOUT in regulation 1.4132 V (1.4137 V before). At ss_cold with 0.25 V and 5 uA, where the amplitude bound lost regulation, the circuit regulates in 11.33 us with VOUT between 1.427 and 1.494 V.
+The stack leaves the typical burst almost as it was. At tt with 0.3 V and 5 uA, the input power is 157.45 uW against 157.32 uW before, at 13.38 V against 13.41 V per coulomb of steady bursts, with the time to regulation at 5.595 us and no runt. In `osc_restart` at tt and 0.3 V, the burst energy is 16.14 V per coulomb against 16.04 V, and 16.10 V with the same circuit and its capacitor instances listed in reverse order, so about 0.04 V of that difference is numerical scatter. Resistors of about 0.5, 1 and 20 Mohm gave 16.26, 16.18 and 16.21 V, with no trend, so 2 Mohm was kept. At ff_hot with 0.35 V and 5 uA, the stress is 1.826 V (1.827 V before) and the lowest VOUT in regulation 1.4132 V (1.4137 V before). At ss_cold with 0.25 V and 5 uA, where the amplitude bound lost regulation, the circuit regulates in 11.33 us with VOUT between 1.427 and 1.494 V. Under a stalled clock with 5 uA, the stress is 1.854 V at tt and 1.788 V at ss_cold, against 1.855 V and 1.790 V in the recorded whole run.
 
 The MIM model has no plate capacitance to the substrate, so the figures assume that both top plates face the middle node when the stage is drawn. A bottom plate on the middle node would load it and shift part of the swing onto the capacitor at the secondary.
 
 An amplitude bound in `ctl` was tried first and withdrawn, because it lost regulation at ss_cold from 0.25 V with 5 uA (see Regulation lost at ss_cold from 0.25 V with the amplitude bound, and the attempts record).
 
 ## Run
-`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/s1_C`, C = tt and ss_cold, schematic, with the devices ranked by `python3 -m measure.stress_rank build/signoff/s1_C/spec/top/C_iload_1u_vdd_0.35`. The figures before the change come from the same command at commit 9137f0a (`base_C`). The cost was checked with `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/s1_tt5`, `signoff sim signoff/weirboost.toml top --corner ff_hot --at vdd=0.35 --at iload=5u -j 1 --out build/signoff/s1_ff5` and `signoff sim signoff/weirboost.toml osc_restart --corner tt --at vdd=0.3 -j 1 --out build/signoff/s1_restart_tt`, each repeated at commit 9137f0a for the figures before, and with `signoff sim signoff/weirboost.toml top --corner ss_cold --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/s1_ss25`. The other resistors and the reversed instance order were scratch netlists run through the same restart command. All figures are schematic, with the extracted comparator core where the bench holds it.
+`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/s1_C`, C = tt and ss_cold, schematic, with the devices ranked by `python3 -m measure.stress_rank build/signoff/s1_C/spec/top/C_iload_1u_vdd_0.35`. The figures before the change come from the same command at commit 9137f0a (`base_C`). The cost was checked with `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1 --out build/signoff/s1_tt5`, `signoff sim signoff/weirboost.toml top --corner ff_hot --at vdd=0.35 --at iload=5u -j 1 --out build/signoff/s1_ff5` and `signoff sim signoff/weirboost.toml osc_restart --corner tt --at vdd=0.3 -j 1 --out build/signoff/s1_restart_tt`, each repeated at commit 9137f0a for the figures before, and with `signoff sim signoff/weirboost.toml top --corner ss_cold --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/s1_ss25` and `signoff sim signoff/weirboost.toml stall --corner C --at iload=5u -j 1 --out build/signoff/s1_stall_C`. The other resistors and the reversed instance order were scratch netlists run through the same restart command. All figures are schematic, with the extracted comparator core where the bench holds it.
