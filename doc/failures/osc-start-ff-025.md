@@ -20,5 +20,13 @@ The footer sets the headroom of the pair. With FG at VIN (0.228 V) the common so
 
 A lower footer gate only starves the tank, because the native pair conducts through most of each cycle whatever the footer does. A gate above VIN in the early free run lifts VOUT three times faster. No node above VIN exists that early: the first doubler stage reaches only 0.11 to 0.32 V, and VH follows VOUT 0.6 V lower. A footer gate pulled up from VOUT while PG is low would need a stacked or well-switched pull-up, because the same node meets NEG in regulation.
 
+Three designs were tried for this case and none was kept (attempts record, heading Regulation from 0.25 V at ff_hot).
+
+A doubler from the primary drains cannot make the node above VIN. The primary swings only 0.14 V per side, so the switches see 0.28 V of gate drive, and the stage gave 0.36 V unloaded and nothing above VIN inside the circuit. From the secondaries it gave 0.72 V unloaded but only 0.55 V at 5 uA, and a boosted footer gate is loaded by ctl while VH is low: M63 (gate VPCB near VSS) then conducts from FG into VIN, and the drains of M51 and M63 sit in n-wells on VH.
+
+Taking VH from VOUT itself while PG is low lets the footer gate follow VOUT. With the switch gated by PG it turned on only at 5 us, because PG sits at about half of VOUT early, and PG still rose at 11.5 us against never before. With the gate held at VSS the driver, supplied at about 0.3 V, pulled FG below VIN for 3 us, which is the low-span state of the latch of M33 and M34 again. VH also entered regulation at VOUT instead of a diode lower, which put 2.17 V across M33 at tt. A working fix needs both a defined state of that latch at a low span and a bound on VH at the PG edge.
+
 ## Run
 `signoff sim build/dev/scratch.toml top12 --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/w6_a` with the amplitude bound, where the scratch configuration includes signoff/weirboost.toml and adds a 12 us copy of the top bench, schematic. The table comes from ngspice runs of copies of that run folder, cut to 3 us. A 12 us copy of the top bench under build/, `signoff sim` at ff_hot with `--at vdd=0.25 --at iload=5u`, schematic, before and after the changes to nbias and ctl.
+
+The three attempts: `signoff sim build/dev/scratch.toml top3 --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/b1` (a 3 us copy of the top bench), the same with `top12` (`c12`), and `signoff sim signoff/weirboost.toml top --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/s1_ff025` with the tt run `--corner tt --at iload=5u --out build/signoff/s1_tt`, all schematic. The scratch configurations under build/ are not kept in the project.
