@@ -5,30 +5,7 @@ weirboost cold start and regulation
 .include $ROOT/spice/trim_sar_cosim.spice
 .include $ROOT/spice/weirboost.spice
 
-* thermoelectric input, 2 ohm
-vteg teg 0 pwl(0 0 100n {vdd})
-rteg teg vin 2
-
-* reference and clock
-vvref vref_source 0 0.6
-rvref vref_source vref 1k
-vclock clock_source 0 pulse(0 1.5 0 2n 2n 123n 250n)
-rclock clock_source ckin 50
-
-* load: 10 pF, 1 Mohm and a sink that falls to zero at 0 V
-cload vout 0 10p
-rload vout 0 1meg
-bload vout 0 i = {iload} * (1 - exp(-v(vout) / 0.05))
-
-xdut vin vout vref ckin 0 weirboost
-
-* save the device nets and the input current
-.include $ROOT/build/save/weirboost.spice
-.save i(vteg)
-
-* footer gate charge from VH, and the pump output through the last stage
-.save @m.xdut.xctl.xm51.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.include $ROOT/benches/top_circuit.spice
 
 .control
 set num_threads=1

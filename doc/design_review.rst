@@ -105,8 +105,8 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - W4
      - Device stress reaches 2.031 V at ss_cold and 1.996 V at tt with a 0.35 V input and 1 uA, across a stage-3 flying capacitor of the pump. The locked corners reach 0.35 V only at ff_hot.
      - serious
-     - None yet. A peak detector on SP and SN that lowered the footer's run level in ``ctl`` brought the stress to 1.886 V at tt and 1.912 V at ss_cold, but it lost regulation at ss_cold from 0.25 V with 5 uA (VOUT ended at 1.360 V), so it was withdrawn. Its runs are in the failure notes on the bound.
-     - Not built yet: ``stress_035`` in ``signoff/pending`` (2.031 V at tt and 2.050 V at ss_cold).
+     - The last pump stage is its own leaf ``dbl3``, whose flying capacitors are two 3.6 pF MIM in series with the middle nodes tied to the stage input through about 2 Mohm. Each holds at most 1.46 V, and the worst pair of the circuit is XN of the drawn comparator at 1.931 V at tt and ss_cold. A peak detector on SP and SN that lowered the footer's run level in ``ctl`` was tried first and withdrawn, because it lost regulation at ss_cold from 0.25 V with 5 uA.
+     - Row ``stress_035`` of the project's own (``top`` at tt and ss_cold, 0.35 V and 1 uA).
    * - W5
      - The trimmed offset misses at ss_cold (4.10 mV) and ff_hot (7.07 mV), and at tt with another draw of samples (4.73 mV). The offset moves by -4.5 to +2.5 mV between the search supply and the rail at ff_hot.
      - serious
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - W6
      - At ff_hot and 0.25 V the free run draws 11.4 mA, VIN sags to 0.225 V behind 2 ohm, and VOUT reaches only 0.70 V at 11.5 us.
      - serious
-     - None yet. With the footer gate forced in a scratch run, VOUT at 3 us is 0.013 V with the gate at 0.12 V, 0.250 V at 0.228 V (VIN, as designed) and 0.759 V at 0.50 V, so a gate above VIN early in the free run would start it, but no node above VIN exists that early. The withdrawn amplitude bound (W4) never acts in this case.
-     - Not built yet: ``start_025`` in ``signoff/pending``.
+     - None kept. With the footer gate forced in a scratch run, VOUT at 3 us is 0.013 V with the gate at 0.12 V, 0.250 V at 0.228 V (VIN, as designed) and 0.759 V at 0.50 V, so a gate above VIN early in the free run would start it. Three attempts are recorded: a doubler from the primary drains made no node above VIN, and VH taken from VOUT while PG is low brought PG to 11.5 or 14.0 us but never regulation, and raised the stress to 2.167 V at tt. A working version needs a defined state for the M33 and M34 latch of ``ctl`` at a low VH and a bound on VH at the PG edge.
+     - Rows ``start_025`` (``top_start`` at tt and ff_hot, 0.25 V and 5 uA) and ``start_025_ss_cold``, missed at ff_hot and listed in ``signoff/pending``.
    * - A1
      - The floor of the input energy per coulomb is about 8.5 V with an ideal pair and 10.3 V with the first one, so the 12 V budget leaves 10 to 15 %.
      - serious

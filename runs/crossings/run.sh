@@ -10,7 +10,7 @@ jobs=${JOBS:-1}
 status=0
 mkdir -p build/crossings
 
-# name bench corner [samples=N] [--at values]
+# name bench corner [samples=N] [parameter=value ...]
 cases=(
   "pg_ss_lowrc pg ss_lowrc"
   "pg_ff_highrc pg ff_highrc"
@@ -26,7 +26,7 @@ cases=(
   "osc_restart_ff_highrc osc_restart ff_highrc"
   "cmp_trim_ss_lowrc cmp_trim ss_lowrc"
   "cmp_trim_ff_highrc cmp_trim ff_highrc"
-  "top_ss_lowrc_035 top ss_lowrc vdd=0.35,iload=1u"
+  "top_ss_lowrc_035 top ss_lowrc samples=0 vdd=0.35 iload=1u"
   "cmp_trim_ss_search_cold cmp_trim ss_search_cold samples=30"
   "cmp_trim_ff_search_cold cmp_trim ff_search_cold samples=30"
 )
@@ -36,15 +36,14 @@ for line in "${cases[@]}"; do
   read -r name bench corner extra <<<"$line"
   if [ $# -gt 0 ] && [[ " $* " != *" $name "* ]]; then continue; fi
   samples=10
-  at=
+  at=()
   for word in $extra; do
     case $word in
       samples=*) samples=${word#samples=} ;;
-      *) at=$word ;;
+      *) at+=(--at "$word") ;;
     esac
   done
-  command=(signoff sim "$config" "$bench" --corner "$corner" -j "$jobs" --samples "$samples" --out "build/crossings/$name")
-  [ -n "${at:-}" ] && command+=(--at "$at")
+  command=(signoff sim "$config" "$bench" --corner "$corner" -j "$jobs" --samples "$samples" --out "build/crossings/$name" "${at[@]}")
   echo "crossings: $name"
   if "${command[@]}" > "build/crossings/$name.log" 2>&1; then result=ran; else result=failed; status=1; fi
   {

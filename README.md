@@ -5,7 +5,7 @@ weirboost is a step-up supply IP in SKY130 for a self-powered sensor chip. It ta
 ```
  TEG 0.25-0.35 V, 2 Ω
    |
-  VIN --+-- xfmr T1 -- DP   SP -- pump (3 x dbl) --+-- VOUT --+-- cres 300 pF
+  VIN --+-- xfmr T1 -- DP   SP -- pump (dbl, dbl3) +-- VOUT --+-- cres 300 pF
         +-- xfmr T2 -- DN   SN --------------------+          +-- load, vdiv --> FB
         |               |                                     |
        osc (native pair, footer gate FG)      nbias: SP, SN --> NEG (-0.5 V)
@@ -52,7 +52,7 @@ Every figure below comes from the whole `signoff run signoff/weirboost.toml` tha
 
 The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): 3.48 mV at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
 
-The input power at tt splits into 141.3 µW of steady bursts (13.4 V of input energy per coulomb), 16.0 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.6 µW of the total (`doc/power_budget.md`). Device stress at 0.35 V on typical and slow silicon, start-up at ff_hot from 0.25 V, the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 36.9 minutes on 8 cores (commit 1c0a005).
+The input power at tt splits into 141.3 µW of steady bursts (13.4 V of input energy per coulomb), 16.0 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.6 µW of the total (`doc/power_budget.md`). Start-up at ff_hot from 0.25 V (three attempts recorded), the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 36.9 minutes on 8 cores (commit 1c0a005).
 
 ![Cold start at tt with a 5 µA load](doc/cold_start_tt.png)
 

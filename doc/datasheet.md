@@ -31,7 +31,8 @@ Each burst takes FG from NEG to VIN from the input, tops it up to its run level 
 | `osc` | xschem | native cross-coupled pair W = 2400 µm L = 0.8 µm, native footer of the same size, 40 pF of MIM across the tank, PG-controlled pull-up from VIN to FG with a blocking diode |
 | `xfmr` | SPICE | package transformer with bond wires and pads |
 | `dbl` | xschem | cross-coupled doubler stage, NMOS W = 60 µm and PMOS W = 120 µm (L = 0.35 µm), 1.8 pF flying capacitors |
-| `pump` | SPICE | three `dbl` stages |
+| `dbl3` | xschem | last doubler stage, as `dbl` with each flying capacitor two 3.6 pF MIM in series, whose middle node is tied to the stage input through 2 MΩ |
+| `pump` | SPICE | two `dbl` stages and `dbl3` |
 | `cres` | xschem | 300 pF of MIM |
 | `nbias` | xschem | cross-coupled negative pump driven by SP and SN, 0.5 pF flying capacitors, 50 pF store, NEG bounded by four n+ junctions |
 | `ctl` | xschem | clock buffer, rising-edge delay (about 400 ns at tt, designed for 150 ns), burst gate on FIRE, footer driver between NEG and VH (VOUT less a diode, 50 pF), footer gate precharge from VIN |
@@ -86,7 +87,7 @@ The steady bursts cost about 13.4 V of input energy per coulomb of pump output, 
 
 ## What is not met
 
-The input power misses its row at tt. The steady bursts alone cost more than 100 µW at the present 13.4 V per coulomb, the footer gate charge is five times its design budget, and the comparator's current from VOUT is above its share. The device stress at 0.35 V input on typical and slow silicon (up to 2.05 V across a stage-3 flying capacitor of the pump) and the start-up at ff_hot from 0.25 V are open, because the tank amplitude is not bounded across the input range. Each of these stands in `signoff/pending`, and `doc/attempts.md` records what was tried.
+The input power misses its row at tt. The steady bursts alone cost more than 100 µW at the present 13.4 V per coulomb, the footer gate charge is five times its design budget, and the comparator's current from VOUT is above its share. Start-up from 0.25 V is not reached on fast silicon at 70 °C (schematic), so the circuit starts from the bottom of the input range only on typical and slow silicon. There the free run draws about 11.5 mA, the tank swings too little, VOUT is still near 1.2 V after 46 µs, and three changes to the start-up path did not fix it. Each of these stands in `signoff/pending`, and `doc/attempts.md` records what was tried.
 
 ## Curves
 
