@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). The changes that followed (FIRE, the comparator core on one schematic with its trim on the outputs, the new ``nbias`` and ``ctl``, the ``pgd`` trips and the drawn core) were read again by a fresh reader against the requirement and the plan (V1 to V5). That reading ran the trim search on two extracted samples at ff_hot and ss_cold and ``osc_restart`` at ss_cold with a 0.35 V input, and read the rest. Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). The changes that followed (FIRE, the comparator core on one schematic with its trim on the outputs, the new ``nbias`` and ``ctl``, the ``pgd`` trips and the drawn core) were read again by a fresh reader against the requirement and the plan (V1 to V5). The stacked last stage of the pump and the benches that judge the stall and the start from 0.25 V were read by another fresh reader, who worked the cases by hand and ran nothing (X1 to X3). That reading ran the trim search on two extracted samples at ff_hot and ss_cold and ``osc_restart`` at ss_cold with a 0.35 V input, and read the rest. Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - W4
      - Device stress reaches 2.031 V at ss_cold and 1.996 V at tt with a 0.35 V input and 1 uA, across a stage-3 flying capacitor of the pump. The locked corners reach 0.35 V only at ff_hot.
      - serious
-     - The last pump stage is its own leaf ``dbl3``, whose flying capacitors are two 3.6 pF MIM in series with the middle nodes tied to the stage input through about 2 Mohm. Each holds at most 1.46 V, and the worst pair of the circuit is XN of the drawn comparator at 1.931 V at tt and ss_cold. A peak detector on SP and SN that lowered the footer's run level in ``ctl`` was tried first and withdrawn, because it lost regulation at ss_cold from 0.25 V with 5 uA.
+     - The last pump stage is its own leaf ``dbl3``, whose flying capacitors are two 3.6 pF MIM in series with the middle nodes tied to the stage input through about 1.6 Mohm. Each holds at most 1.46 V, and the worst pair of the circuit is XN of the drawn comparator at 1.931 V at tt and ss_cold. A peak detector on SP and SN that lowered the footer's run level in ``ctl`` was tried first and withdrawn, because it lost regulation at ss_cold from 0.25 V with 5 uA.
      - Row ``stress_035`` of the project's own (``top`` at tt and ss_cold, 0.35 V and 1 uA).
    * - W5
      - The trimmed offset misses at ss_cold (4.10 mV) and ff_hot (7.07 mV), and at tt with another draw of samples (4.73 mV). The offset moves by -4.5 to +2.5 mV between the search supply and the rail at ff_hot.
@@ -160,8 +160,8 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
    * - V2
      - At ss_cold with a 0.35 V input and VOUT at 1.65 V, NEG is pumped to -0.74 V in the free run and -0.67 V after a burst, and M33 and M34 of ``ctl`` (RPN against NEG) reach 1.958 V, because RPN is kicked 0.30 V above VH at each burst-start clock edge.
      - serious
-     - None yet. Small capacitors on RP and RPN, as on NB and N1, and a junction clamp that holds at 0 C with the 0.35 V secondary. The withdrawn amplitude bound (W4) left 1.955 V on M33 and M34 with VOUT held at 1.65 V.
-     - Not built yet: ``stress_035`` in ``signoff/pending``.
+     - None in ``ctl``. In the whole circuit at 0.35 V and 1 uA, after the stacked last stage (W4), M33 and M34 reach 1.829 V at tt and 1.886 V at ss_cold, and ``osc_restart`` at ss_cold and 0.35 V gives 1.723 V on M33 (schematic). The design's 1.80 V is missed and listed as ``budget_stress_target``.
+     - Row ``stress_035`` (met).
    * - V3
      - On the extracted core the trim step is 1.51 to 1.67 mV at ss_cold and the range 22.7 to 25.1 mV, so an untrimmed offset of 27 mV (3.4 sigma at the planned 8 mV) would be left at 4 mV.
      - minor
@@ -177,3 +177,18 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - minor
      - None yet (see T1).
      - ``top_runtime`` in ``signoff/pending``.
+   * - X1
+     - The stall bench runs only at each corner's own input, so a burst held by CLKD under a clock stalled high is never seen at 0.35 V on typical or slow silicon. At 0.3 V it already lifts VOUT to 1.717 V at tt, and a hand estimate with the larger current at 0.35 V puts VOUT near 1.83 V at tt and 2.0 V at ss_cold, with XN of the comparator above it.
+     - serious
+     - None yet. A shorter CLKD (``budget_stall_delay``) would bound the burst.
+     - Not built yet: stall rows at 0.35 V for tt and ss_cold, listed as ``stall_035`` in ``signoff/pending``.
+   * - X2
+     - The stall bench's figure is the largest pair over the whole run, cold start included, and the bench does not print whether the stop was armed, so a run in which FIRE never arms would still pass. The 30 uA step also drains VOUT during the stops, so the clock never returns on a high VOUT.
+     - moderate
+     - None yet. End the step when the stop arms, print the pair voltage after the arm, and print the length of the high stop.
+     - Listed as ``stall_bench`` in ``signoff/pending``.
+   * - X3
+     - ``top_start`` ends at 24 us, so a start at ff_hot that only just reaches the band and then droops slowly would pass ``start_025``. The band at 0.25 V is judged over 46 us only at ss_cold.
+     - moderate
+     - None yet. Judge VOUT in the band and the share of bursting periods near the end of ``top_start`` as well.
+     - Listed as ``start_bench`` in ``signoff/pending``.

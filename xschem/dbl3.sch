@@ -8,7 +8,7 @@ T {Last doubler stage with stacked flying capacitors} -400 -400 0 0 0.4 0.4 {}
 T {W=60u L=0.15u nf=12: switch resistance well below that of the 1.8 pF flying capacitor at 150 MHz, which takes the input energy per coulomb from 14 V to 12 V; body on VI in its deep n-well} -120 -320 0 0 0.2 0.2 {}
 T {W=120u L=0.35u nf=24: L for the gate swing, W for the same resistance as the NMOS; well on VO} -120 -60 0 0 0.2 0.2 {}
 T {30u x 60u, 3.6 pF each: two in series make the 1.8 pF of the other stages, and each holds about half of the stage input plus the secondary amplitude, which reaches 2.03 V in one capacitor at 0.35 V} 400 -400 0 0 0.2 0.2 {}
-T {The middle nodes MA and MB have no DC path of their own. R1 and R2 (res_xhigh_po_0p35, L=275u, about 2 Mohm) tie them to VI with a 15 us time constant, so a charge left on the plates at power-up cannot unbalance the stack. No DC flows in steady running, so the middle nodes settle at VI, close to half of the stack voltage, and the resistors lose only the secondary swing, under 20 nW at 0.3 V in regulation. The resistor body is the VI well, because MA swings the full secondary amplitude against VSS.} 400 -20 0 0 0.2 0.2 {}
+T {The middle nodes MA and MB have no DC path of their own. R1 and R2 (res_xhigh_po_0p35, L=275u, about 1.6 Mohm) tie them to VI with an 11 us time constant, so a charge left on the plates at power-up cannot unbalance the stack. No DC flows in steady running, so the middle nodes settle at VI, the lower capacitor holds about VI and the upper one the rest, and the resistors lose only the secondary swing, under 20 nW at 0.3 V in regulation. The resistor body is the VI well, because MA swings the full secondary amplitude against VSS.} 400 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=VI}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=VO}
 C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=CKP}

@@ -25,7 +25,7 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - The copy of LIM now switches (M75 lvt W = 4 um, L = 1 um, M76 W = 0.42 um, L = 4 um): 1.918 V at tt and 1.910 V at ss_cold, the stage-3 flying capacitor, met against 1.95 V and missed against the design's 1.80 V, with 155.9 uW at tt, 0.3 V and 5 uA (same commands, `a8_top_C` and `a8_top_tt5`).
 - M73 on LIMN, W = 2 um: 1.886 V at tt and 1.912 V at ss_cold, 158.4 uW at tt, but regulation lost at ss_cold from 0.25 V with 5 uA (VOUT 1.360 V at the end, `signoff sim signoff/weirboost.toml top --corner ss_cold --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/a11_top_ss25`), so the bound was withdrawn and `ctl` is as before. Three attempts at this limit are now recorded.
 - The same runs at commit 9137f0a, before the next change: 2.016 V at tt and 2.032 V at ss_cold, the stage-3 flying capacitor (FB against SN). The next worst pairs are XN of the drawn comparator against VSS (1.929 and 1.934 V) and M33 and M34 of `ctl` (RPN against NEG, 1.828 and 1.888 V), and no doubler transistor exceeds 0.98 V (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/base_C`, schematic, ranked by `python3 -m measure.stress_rank`).
-- Stacked flying capacitors in the last stage only (new leaf `dbl3`, two 3.6 pF MIM in series on each side, middle nodes tied to the stage input through about 2 Mohm of res_xhigh_po): 1.931 V at tt and 1.931 V at ss_cold, met. Each stage-3 capacitor now holds at most 1.462 V at tt and 1.407 V at ss_cold, the pump's worst pair is a stage-2 capacitor at 1.555 and 1.596 V, and the worst pair of the circuit is XN of the drawn comparator against VSS, with M33 and M34 of `ctl` next at 1.829 and 1.886 V (same command, `s1_C`).
+- Stacked flying capacitors in the last stage only (new leaf `dbl3`, two 3.6 pF MIM in series on each side, middle nodes tied to the stage input through about 1.6 Mohm of res_xhigh_po): 1.931 V at tt and 1.931 V at ss_cold, met. Each stage-3 capacitor now holds at most 1.462 V at tt and 1.407 V at ss_cold, the pump's worst pair is a stage-2 capacitor at 1.555 and 1.596 V, and the worst pair of the circuit is XN of the drawn comparator against VSS, with M33 and M34 of `ctl` next at 1.829 and 1.886 V (same command, `s1_C`).
 
 ## Regulation from 0.25 V at ff_hot, 15 us (the specification's time at every corner)
 
