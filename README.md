@@ -23,18 +23,18 @@ At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a sm
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone (commit 1c0a005), and its table and values are kept in `runs/signoff/`. The comparator core `cmp` is drawn, and every bench that holds it simulates its extracted netlist. Every other block is schematic transistors. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names. No real-number model exists yet.
+Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone (commit aed41cf), and its table and values are kept in `runs/signoff/`. The comparator core `cmp` is drawn, and every bench that holds it simulates its extracted netlist. Every other block is schematic transistors. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names. No real-number model exists yet.
 
 | Row | Limit | tt / ss_cold / ff_hot | Status |
 |---|---|---|---|
 | osc_start, amplitude from 0.25 V | ≥ 0.05 V | 0.193 / 0.186 / 0.163 V | met |
-| osc_restart, start to 90% | ≤ 300 ns | 28.7 / 34.1 / 36.3 ns | met |
+| osc_restart, start to 90% | ≤ 300 ns | 28.6 / 34.1 / 31.3 ns | met |
 | regulation_time at 0.3 V | ≤ 15 µs | 5.59 / 6.81 / 7.37 µs | met |
-| vout_low | ≥ 1.40 V | 1.419 / 1.424 / 1.414 V | met |
-| vout_high | ≤ 1.70 V | 1.562 / 1.497 / 1.555 V | met |
-| device_stress | ≤ 1.95 V | 1.862 / 1.800 / 1.831 V | met |
-| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.482 / 1.457 / 1.477 V | met |
-| input_power at 0.3 V, 5 µA | ≤ 100 µW | 157.3 µW (tt only) | missed |
+| vout_low | ≥ 1.40 V | 1.419 / 1.425 / 1.413 V | met |
+| vout_high | ≤ 1.70 V | 1.560 / 1.497 / 1.555 V | met |
+| device_stress | ≤ 1.95 V | 1.860 / 1.799 / 1.829 V | met |
+| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.481 / 1.457 / 1.477 V | met |
+| input_power at 0.3 V, 5 µA | ≤ 100 µW | 157.5 µW (tt only) | missed |
 | offset_trimmed, 30 samples, extracted core | ≤ 4 mV | 3.48 / 2.07 / 3.56 mV | met |
 | offset_untrimmed, 30 samples, extracted core | report | 19.5 / 19.0 / 19.5 mV | |
 | pg_trip | 1.10 to 1.40 V | 1.264 / 1.328 / 1.177 V | met |
@@ -43,16 +43,18 @@ Every figure below comes from the whole `signoff run signoff/weirboost.toml` tha
 | logic_reset | 0 unknown outputs | 0 | met |
 | osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | 0.150 V | met (stretch) |
 | regulation_time_fast (stretch) | ≤ 5 µs at tt | 5.59 µs | missed (stretch) |
-| stall_stress (own row) | ≤ 1.95 V | 1.855 / 1.790 / 1.827 V | met |
+| stall_stress (own row), clock stopped at the start of a burst | ≤ 1.95 V | 1.894 / 1.834 / 1.824 V | met |
 | pg_delay (own row) | ≤ 100 ns | 56.5 / 45.6 / 75.4 ns | met |
 | divider_current (own row) | ≤ 200 nA at 1.70 V | 128 / 112 / 151 nA | met |
-| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | 0.04 / 0.00 / 3.74 µA | met |
-| burst_energy (own row) | ≤ 12 V at tt | 16.0 V | missed |
+| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | 0.04 / 0.00 / 3.75 µA | met |
+| burst_energy (own row) | ≤ 12 V at tt | 16.1 V | missed |
 | runt_bursts (own row) | 0 | 0 / 0 / 0 | met |
+| stress_035 (own row), 0.35 V and 1 µA | ≤ 1.95 V | 1.931 / 1.931 / – V | met |
+| start_025 and start_025_ss_cold (own rows), regulation time from 0.25 V with 5 µA | ≤ 15 µs | 10.35 / 11.33 µs / none | missed at ff_hot |
 
 The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): 3.48 mV at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
 
-The input power at tt splits into 141.3 µW of steady bursts (13.4 V of input energy per coulomb), 16.0 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.6 µW of the total (`doc/power_budget.md`). Start-up at ff_hot from 0.25 V (three attempts recorded), the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 36.9 minutes on 8 cores (commit 1c0a005).
+At ff_hot from 0.25 V, VOUT is still at 1.183 V at the end of the 24 µs start bench. The input power at tt splits into 143.3 µW of steady bursts (13.4 V of input energy per coulomb), 13.9 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.4 µW of the total (`doc/power_budget.md`). Start-up at ff_hot from 0.25 V (three attempts recorded), the real-number model, the logic's bench around it and the flow of `trim_sar` are not met or not built yet. `signoff/pending` lists them with every missed row, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 50.2 minutes on 8 cores (commit aed41cf), longer than before because of the five top runs of the new rows at 0.35 and 0.25 V.
 
 ![Cold start at tt with a 5 µA load](doc/cold_start_tt.png)
 

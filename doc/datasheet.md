@@ -44,21 +44,23 @@ Each burst takes FG from NEG to VIN from the input, tops it up to its run level 
 
 ## Characteristics
 
-The figures come from the whole `signoff run` that `.ci/run` made on 2026-12-23 in a fresh clone (commit 1c0a005), kept in `runs/signoff/`, with the block figures from the same run's logs. The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and capacitance) and ff_hot (0.35 V, 70 °C, low resistance and capacitance). A row that names 0.30 V or 0.25 V is run at that input at every corner. The `cmp` figures are extracted and all the others are schematic.
+The figures come from the whole `signoff run` that `.ci/run` made on 2026-12-23 in a fresh clone (commit aed41cf), kept in `runs/signoff/`, with the block figures from the same run's logs. The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and capacitance) and ff_hot (0.35 V, 70 °C, low resistance and capacitance). A row that names 0.30 V or 0.25 V is run at that input at every corner. The `cmp` figures are extracted and all the others are schematic.
 
 | Parameter | Condition | tt / ss_cold / ff_hot | Limit |
 |---|---|---|---|
 | Time to regulation | 0.3 V step, worst of 1 and 5 µA | 5.59 / 6.81 / 7.37 µs | ≤ 15 µs |
-| Lowest VOUT in regulation | worst of 1 and 5 µA | 1.419 / 1.424 / 1.414 V | ≥ 1.40 V |
-| Highest VOUT in regulation | worst of 1 and 5 µA | 1.562 / 1.497 / 1.555 V | ≤ 1.70 V |
-| Mean VOUT in regulation | lowest of 1 and 5 µA | 1.482 / 1.457 / 1.477 V | 1.40 to 1.70 V |
-| Largest voltage across a device | cold start and regulation | 1.862 / 1.800 / 1.831 V | ≤ 1.95 V |
-| Largest voltage across a device | clock stalled high, then low | 1.855 / 1.790 / 1.827 V | ≤ 1.95 V |
-| Input power | 0.3 V, 5 µA | 157.3 / 120.0 / 984 µW (the row is judged at tt) | ≤ 100 µW at tt (missed) |
+| Lowest VOUT in regulation | worst of 1 and 5 µA | 1.419 / 1.425 / 1.413 V | ≥ 1.40 V |
+| Highest VOUT in regulation | worst of 1 and 5 µA | 1.560 / 1.497 / 1.555 V | ≤ 1.70 V |
+| Mean VOUT in regulation | lowest of 1 and 5 µA | 1.481 / 1.457 / 1.477 V | 1.40 to 1.70 V |
+| Largest voltage across a device | cold start and regulation | 1.860 / 1.799 / 1.829 V | ≤ 1.95 V |
+| Largest voltage across a device | 0.35 V input, 1 µA | 1.931 / 1.931 / – V | ≤ 1.95 V |
+| Time to regulation from 0.25 V | 5 µA | 10.35 / 11.33 µs / none (VOUT 1.183 V at 24 µs) | ≤ 15 µs (missed at ff_hot) |
+| Largest voltage across a device | clock stalled high, then low | 1.894 / 1.834 / 1.824 V | ≤ 1.95 V |
+| Input power | 0.3 V, 5 µA | 157.5 / 120.9 / 992 µW (the row is judged at tt) | ≤ 100 µW at tt (missed) |
 | Oscillator amplitude at start | 0.25 V input | 0.193 / 0.186 / 0.163 V | ≥ 0.05 V |
-| Restart to 90% amplitude | 0.3 V input | 28.7 / 34.1 / 36.3 ns | ≤ 300 ns |
-| Input energy per coulomb delivered | whole bursts, 0.3 V, `osc_restart` | 16.0 / 12.3 / 149 V | ≤ 12 V at tt (missed) |
-| Stopped input current | 20 µs after the last burst | 0.04 / 0.00 / 3.74 µA | ≤ 5 µA |
+| Restart to 90% amplitude | 0.3 V input | 28.6 / 34.1 / 31.3 ns | ≤ 300 ns |
+| Input energy per coulomb delivered | whole bursts, 0.3 V, `osc_restart` | 16.1 / 12.3 / 146 V | ≤ 12 V at tt (missed) |
+| Stopped input current | 20 µs after the last burst | 0.04 / 0.00 / 3.75 µA | ≤ 5 µA |
 | Footer gate pulses shorter than half a burst | regulation, both loads | 0 / 0 / 0 | 0 |
 | Offset before trim, extracted core | 30 samples, largest | 19.5 / 19.0 / 19.5 mV | |
 | Offset after trim, extracted core | 30 samples, largest | 3.48 / 2.07 / 3.56 mV | ≤ 4 mV |
@@ -68,7 +70,7 @@ The figures come from the whole `signoff run` that `.ci/run` made on 2026-12-23 
 | Power-good delay | 1.1 V/µs ramp | 56.5 / 45.6 / 75.4 ns | ≤ 100 ns |
 | Divider current | VOUT 1.70 V | 128 / 112 / 151 nA | ≤ 200 nA |
 
-The stall figure comes from the `stall` testbench, in which a 30 µA load step keeps the comparator deciding "below" while the clock stops high for 3 µs and then low for 3 µs.
+The stall figure comes from the `stall` testbench, in which a 30 µA load step makes the loop burst and the clock stops high for 3 µs at the start of the first burst after 17 µs, and then low for 3 µs. The burst under the high stop runs until CLKD ends it.
 
 ## Input power
 
@@ -76,12 +78,12 @@ The input power is split item by item in every top run, and doc/power_budget.md 
 
 | Item | Input power |
 |---|---|
-| Steady bursts | 141.3 µW |
-| Burst starts | 16.0 µW |
+| Steady bursts | 143.3 µW |
+| Burst starts | 13.9 µW |
 | Runts | 0 µW |
 | Stopped tank | −0.05 µW |
-| Sum | 157.2 µW (input_power 157.3 µW) |
-| Share paid for the footer gate charge | 27.6 µW |
+| Sum | 157.1 µW (input_power 157.5 µW) |
+| Share paid for the footer gate charge | 27.4 µW |
 
 The steady bursts cost about 13.4 V of input energy per coulomb of pump output, and every microampere drawn from VOUT costs about 4 µW at the input. The drawn comparator takes about 1.3 µA from VOUT at tt (its larger regenerative pair and the trim capacitors on its outputs hold the trimmed offset under 4 mV), and the footer gate takes about 7.9 pC a burst. At ff_hot the bursts are far less efficient, and the input power reaches several hundred microwatts, although no row of the specification states it there.
 
