@@ -178,7 +178,7 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - None yet (see T1).
      - ``top_runtime`` in ``signoff/pending``.
    * - X1
-     - The stall bench runs only at each corner's own input, so a burst held by CLKD under a clock stalled high is never seen at 0.35 V on typical or slow silicon. At 0.3 V it already lifts VOUT to 1.717 V at tt, and a hand estimate with the larger current at 0.35 V puts VOUT near 1.83 V at tt and 2.0 V at ss_cold, with XN of the comparator above it.
+     - The stall bench runs only at each corner's own input, so a burst held by CLKD under a clock stalled high is never seen at 0.35 V on typical or slow silicon. At 0.3 V it already lifts VOUT to 1.717 V at tt, and a hand estimate with the larger current at 0.35 V puts VOUT near 1.83 V at tt and 2.0 V at ss_cold, with XN of the comparator above it. One stall run at ss_cold, 0.35 V and 5 uA then gave a 453 ns burst, VOUT at 1.98 V and 2.169 V on M33 of ``ctl`` (RPN against NEG) when the clock returned after the low stop (schematic, extracted comparator).
      - serious
      - None yet. A shorter CLKD (``budget_stall_delay``) would bound the burst.
      - Not built yet: stall rows at 0.35 V for tt and ss_cold, listed as ``stall_035`` in ``signoff/pending``.

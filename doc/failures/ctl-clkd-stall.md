@@ -13,8 +13,11 @@ The stall bench now stops the clock high at the first FIRE after 17 us, so the l
 |---|---|---|---|
 | tt | 379 ns | 1.717 V | 1.903 V (stage-3 flying capacitor, FB against SN) |
 | ss_cold | 600 ns | 1.628 V | 1.833 V (M33 of ctl, RPN against NEG) |
+| ss_cold at 0.35 V | 453 ns | 1.982 V | 2.169 V (M33 of ctl, RPN against NEG, when the clock returns after the low stop) |
+
+The last line misses the specification's 1.95 V, both across M33 and on VOUT itself. No row holds the stall at 0.35 V yet.
 
 ## Run
 The trial: `signoff sim signoff/weirboost.toml stall --corner tt --at iload=5u -j 1`, schematic, on the trial with filtered supplies, which was not kept. The run before them was the same deck without the filters, run with `ngspice -b` under build/gap, and gave 1.8552 V, the figure of the whole signoff run.
 
-The table: `signoff sim signoff/weirboost.toml stall --corner C --at iload=5u -j 1 --out build/signoff/stall2_C` with the armed stall, extracted comparator core and schematic elsewhere, commit of the bench change. ff_hot was not run with it outside the whole signoff run.
+The table: `signoff sim signoff/weirboost.toml stall --corner C --at iload=5u -j 1 --out build/signoff/stall2_C` with the armed stall, extracted comparator core and schematic elsewhere, commit of the bench change. ff_hot was not run with it outside the whole signoff run. The line at 0.35 V is `signoff sim signoff/weirboost.toml stall --corner ss_cold --at vdd=0.35 --at iload=5u -j 1 --out build/signoff/stall_ss035`, with the stacked last stage (commit aed41cf); tt at 0.35 V was not run.
