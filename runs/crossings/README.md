@@ -34,3 +34,5 @@ The `osc_start` and `osc_restart` cases were run by `JOBS=2 runs/crossings/run.s
 | osc_restart, ff_highrc | t90 37.7 ns, stopped current 3.37 uA | met |
 
 The stretch row at 0.2 V is stated at typical silicon only, so its absence at ss_lowrc and ff_highrc (where the bench also tries 0.2 V and the envelope never settles) is not a miss. The same holds for the burst energy, a row at tt only, which these tables print at every crossing (231 V per coulomb at ff_highrc, where the pump barely exceeds the held 1.70 V). The case at ff_hot and 0.25 V is the start-up case that signoff/pending lists: from 0.25 V, fast and hot silicon cannot push charge into 1.70 V.
+
+The top run at ss_lowrc with a 0.35 V input and a 1 uA load was run by `runs/crossings/run.sh top_ss_lowrc_035` at commit 573e9b4, with the stacked last stage, without mismatch. It regulates at 4.50 us with VOUT between 1.428 and 1.656 V, but the largest pair is 1.978 V, on XN of the drawn comparator against VSS, which misses the 1.95 V limit. At ss_cold the same case gives 1.931 V on the same node (`stress_035`), so the low passives raise the kick of XN above VOUT by about 50 mV.
