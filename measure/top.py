@@ -165,32 +165,43 @@ def average_power(time, voltage, current, start, end):
     return float(np.trapezoid(voltage[keep] * current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
-def pair_stress(plot, devices):
-    """Largest voltage across any two terminals of any device, and where."""
-    worst, where = -1.0, None
+def device_stress(plot, devices):
+    """Worst terminal pair of every device as (peak, device, model, pair, time), worst first."""
+    time = rawfile.vector(plot, "time")
     cache = {}
 
     def node(name):
         if name == "0":
-            return None
+            return np.zeros_like(time)
         if name not in cache:
             cache[name] = rawfile.vector(plot, f"v({name})")
         return cache[name]
 
+    rows = []
     for device, model, nets in devices:
-        waves = [node(net) for net in nets]
+        worst = (-1.0, "", 0.0)
         for i in range(len(nets)):
             for j in range(i + 1, len(nets)):
                 if nets[i] == nets[j]:
                     continue
-                a = waves[i] if waves[i] is not None else 0.0
-                b = waves[j] if waves[j] is not None else 0.0
-                peak = float(np.max(np.abs(a - b)))
-                if peak > worst:
-                    worst, where = peak, f"{device} ({model}) {nets[i]}-{nets[j]}"
-    if where is None:
+                difference = np.abs(node(nets[i]) - node(nets[j]))
+                index = int(np.argmax(difference))
+                if difference[index] > worst[0]:
+                    worst = (float(difference[index]), f"{nets[i]}-{nets[j]}", float(time[index]))
+        rows.append((worst[0], device, model, worst[1], worst[2]))
+
+    # keep the netlist order among equal peaks
+    rows.sort(key=lambda row: row[0], reverse=True)
+    return rows
+
+
+def pair_stress(plot, devices):
+    """Largest voltage across any two terminals of any device, and where."""
+    rows = device_stress(plot, devices)
+    if not rows or rows[0][0] < 0:
         raise MeasureError("no kit device found in the netlist")
-    return worst, where
+    peak, device, model, pair, _ = rows[0]
+    return peak, f"{device} ({model}) {pair}"
 
 
 def read_netlist(folder):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import spicenet, stress_rank, top
+from measure import spicenet, top
 from measure.tests.test_top import NETLIST
 
 
@@ -11,7 +11,7 @@ def test_ranking_agrees_with_pair_stress():
     devices = spicenet.kit_devices(NETLIST)
     time = np.linspace(0, 1, 5)
     plot = {"time": time, "v(in)": np.full(5, 0.5), "v(xdut.mid)": np.array([0, 0, 0.2, 0, 0]), "v(out)": np.full(5, 1.9)}
-    rows = stress_rank.ranking(plot, devices)
+    rows = top.device_stress(plot, devices)
     worst, where = top.pair_stress(plot, devices)
 
     # check the order and the place of the peak
