@@ -12,4 +12,4 @@ None yet. Reset switches of W = 0.42, L = 0.5 on XP and XN lowered the lift only
 ## Run
 `signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1 --out build/signoff/vA_top_tt` before the change and `--out build/signoff/vR_top_tt` with the smaller switches, schematic.
 
-The figures at 0.35 V come from `signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1` in the whole signoff run at commit aed41cf (C = tt and ss_cold), and from `runs/crossings/run.sh top_ss_lowrc_035` for ss_lowrc, extracted comparator core and schematic elsewhere.
+The figures at 0.35 V come from the top runs of row `stress_035` in the whole `signoff run signoff/weirboost.toml` of `.ci/run` at commit aed41cf (tt and ss_cold), and from `runs/crossings/run.sh top_ss_lowrc_035` for ss_lowrc, extracted comparator core and schematic elsewhere.
