@@ -6,6 +6,7 @@ weirboost cold start and regulation
 .include $ROOT/spice/weirboost.spice
 
 .include $ROOT/benches/top_circuit.spice
+.include $ROOT/benches/top_saves.spice
 
 .control
 set num_threads=1

@@ -16,11 +16,3 @@ rload vout 0 1meg
 bload vout 0 i = {iload} * (1 - exp(-v(vout) / 0.05))
 
 xdut vin vout vref ckin 0 weirboost
-
-* save the device nets and the input current
-.include $ROOT/build/save/weirboost.spice
-.save i(vteg)
-
-* footer gate charge from VH, and the pump output through the last stage
-.save @m.xdut.xctl.xm51.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]

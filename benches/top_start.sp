@@ -6,6 +6,7 @@ weirboost cold start from a low input
 .include $ROOT/spice/weirboost.spice
 
 .include $ROOT/benches/top_circuit.spice
+.include $ROOT/benches/top_saves.spice
 
 .control
 set num_threads=1

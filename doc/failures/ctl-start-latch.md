@@ -23,3 +23,7 @@ None in the supply wiring, because a filter sized to land on the fast branch wou
 
 ## Run
 `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, schematic, before and after the filters. The table came from `ngspice -b` on scratch copies of the same run deck under build/gap, stopped at 4.5 to 14 us, which are not part of the project.
+
+## Seen again in the free-run bench of the model
+
+The model's free-run bench (osc, xfmr, pump, cres, ctl and nbias with PG held low) shows both behaviours. At tt the gate drops from VIN to about 0.10 V when VOUT reaches 0.65 V and takes 1.0 us to climb back to VIN. At ss_cold, 0.25 V, it is pulled to NEG at VOUT = 0.85 V, the tank stops for 1.9 us, and the gate then rises with the run level. The model keeps each as a hold of fitted length, so its time to regulation follows the branch that the bench takes, which may differ from the branch of the top run. Run: `signoff sim signoff/weirboost.toml model --corner tt` and `--corner ss_cold`, schematic with the extracted comparator core.
