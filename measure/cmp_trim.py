@@ -18,7 +18,7 @@ BITS = (3, 2, 1, 0)
 FULL_SCALE = 15
 RAW_NAME = "cmp_trim.raw"
 FIGURE = re.compile(r"^figure\s+(\w+)\s*=\s*(\S+)")
-FAILURES = ("timestep too small", "singular matrix", "no such vector", "error:", "failed")
+FAILURES = ("timestep too small", "singular matrix", "no such vector", "error:", "failed", "aborted")
 
 # Cap the step of each decision run at 2 ns instead of the 0.2 ns print step. The
 # truncation control still resolves the clock edge, and the quiet wait before the
