@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist check test sim record crossings clean layout layout-plot
+.PHONY: all netlist check test sim record crossings records clean layout layout-plot flow noise offset-plot burst-plot
 .DEFAULT_GOAL := all
 JOBS ?= 1
 
@@ -45,19 +45,49 @@ check: all test
 crossings: all
 	JOBS=$(JOBS) runs/crossings/run.sh
 
+# run the real-number model's long records at every corner
+records: all
+	runs/model/run.sh
+
 # keep the figures of the last whole signoff run
 record:
 	@test -f build/signoff/weirboost/spec/table.md || { echo "record: no signoff run in build/signoff/weirboost"; exit 1; }
+	@test -f build/signoff/cmp/spec/values.csv || { echo "record: no signoff run in build/signoff/cmp"; exit 1; }
 	@mkdir -p runs/signoff
 	{ echo "<!-- copied by make record from build/signoff/weirboost/spec/table.md, written by signoff run -->"; \
 	  cat build/signoff/weirboost/spec/table.md; } > runs/signoff/table.md
 	cp build/signoff/weirboost/spec/values.csv runs/signoff/values.csv
 	tail -n 1 build/signoff/weirboost.log > runs/signoff/verdict.txt
+	cp build/signoff/cmp/spec/values.csv runs/signoff/cmp_values.csv
 
 # cold start at tt and its plot
 sim: all
 	signoff sim signoff/weirboost.toml top --corner tt --at iload=5u
 	$(PYTHON) -m measure.plot_top build/signoff/weirboost.sim.top/spec/top/tt_iload_5u doc/cold_start_tt.png
+
+# noise of the comparator core and the divider, kept in runs/noise
+noise: all
+	signoff extract signoff/cmp.toml cmp
+	@mkdir -p runs/noise
+	set -o pipefail; { echo "# written by make noise (measure/noise.py) at commit $$(git rev-parse --short HEAD)"; \
+	  $(PYTHON) -m measure.noise --cmp build/extracted/cmp.spice --kind extracted --table runs/noise/results.md; } \
+	  | tee runs/noise/figures.txt
+
+# commit of the whole signoff run kept in runs/signoff
+RECORD_COMMIT := aed41cf
+
+# offset before and after trim from the kept signoff run
+offset-plot:
+	$(PYTHON) -m measure.plot_offset runs/signoff/values.csv doc/offset_trim.png \
+	  --title "offset over 30 mismatch samples, extracted comparator core, signoff run at $(RECORD_COMMIT)"
+
+# bursts in regulation from the top run at tt that make sim also makes
+# The call runs every at combination of the top rows, about 10 minutes each on one core.
+BURST_RUN := build/signoff/weirboost.sim.top/spec/top/tt_iload_5u_vdd_0.3
+burst-plot:
+	@test -f $(BURST_RUN)/top.raw || signoff sim signoff/weirboost.toml top --corner tt --at iload=5u -j 1
+	$(PYTHON) -m measure.plot_burst $(BURST_RUN)/top.raw doc/burst_tt.png \
+	  --title "bursts in regulation, top run at tt, 0.3 V, 5 uA, extracted comparator core, other blocks schematic"
 
 clean:
 	rm -rf build
@@ -73,6 +103,10 @@ build/layout/cmp.mag: layout/cmp.tcl layout/draw.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null
 	@test -f $@ || { echo "layout: no $@ written"; exit 1; }
+
+# place and route the calibration logic into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # plot the drawn core for the documentation
 layout-plot: build/layout/cmp.mag layout/plot.py

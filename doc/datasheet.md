@@ -1,8 +1,23 @@
 # weirboost datasheet
 
-weirboost is a step-up supply for a self-powered sensor chip in SKY130. It draws 0.25 to 0.35 V from a thermoelectric generator with 2 Ω source resistance and regulates a 1.5 V rail into a 300 pF on-chip reservoir, from 0 to 70 °C, for loads of 1 to 5 µA. It needs no external part beyond its two package transformers, a 0.6 V reference and a 4 MHz clock.
+weirboost is a step-up supply IP for a self-powered sensor chip in SKY130. It draws 0.25 to 0.35 V from a thermoelectric generator with 2 Ω source resistance and regulates a 1.5 V rail into a 300 pF on-chip reservoir, from 0 to 70 °C, for loads of 1 to 5 µA. It needs no external part beyond its two package transformers, a 0.6 V reference and a 4 MHz clock.
 
-Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. The comparator core `cmp` is drawn, and every figure of a bench that holds it comes from its extracted netlist. Every other block is schematic transistors. No real-number model exists yet.
+The clock is boosted passively. A cross-coupled LC oscillator in native NMOS runs from the input, the two transformers raise its outputs by N = 2.3, and a three-stage cross-coupled doubler charges the reservoir. The doubler's open-circuit output is about 4.4 V at 0.3 V, so the rail is held by running the oscillator in bursts, which a trimmed StrongARM comparator decides on every clock edge.
+
+```
+ TEG 0.25-0.35 V, 2 Ω
+   |
+  VIN --+-- xfmr T1 -- DP   SP -- pump (dbl, dbl, dbl3) --+-- VOUT --+-- cres 300 pF
+        +-- xfmr T2 -- DN   SN ---------------------------+          +-- load, vdiv --> FB
+        |               |                                            |
+       osc (native pair, footer gate FG)      nbias: SP, SN --> NEG (-0.5 V)
+        ^ FG                                                         |
+       ctl <-- FIRE <--- cmp (drawn core) <--------------- calsw <-- FB
+        ^  ^  CLK <-- CKIN 4 MHz    ^ trim, DONE           ^ INN = VREF 0.6 V
+        |  |                        v BELOW
+        |  +-- CAL --------- trim_sar (reset by PG)
+        +----- PG <-- pgd <-- VOUT
+```
 
 ## Pins
 
@@ -16,13 +31,17 @@ Every figure below names the run that made it and whether it comes from the sche
 
 The package carries two transformers (primary 8.5 nH, secondary 80 nH, k = 0.75, Q = 8 at 138 MHz). One sits on each side of the oscillator, primary from VIN to DP or DN, secondary from VSS to SP or SN.
 
-## Operation
+## Operating modes
 
-At cold start, the footer gate FG is pulled to VIN inside `osc` and the tank starts from the input step. The doubler chain charges the reservoir. Once VOUT can drive logic, `ctl` takes FG to its run level, which is a diode below VOUT. When VOUT passes the power-good trip, the free run stops at once because the logic holds CAL high in reset, and FG goes to NEG. Two clocks later, `trim_sar` searches the comparator trim with the inputs shorted to VREF and ends with DONE high and CAL low.
+| Mode | Entered when | What runs |
+|---|---|---|
+| Cold start (free run) | the input appears with every node at 0 V | the oscillator runs without a break, first on the start footer with its gate pulled to VIN, then at the run level that `ctl` drives from VOUT |
+| Calibration | VOUT passes the power-good trip | the oscillator stops at once, because the logic holds CAL high in reset, and `trim_sar` searches the comparator trim with the inputs shorted to VREF for 11 clocks |
+| Regulation | DONE rises | on each rising clock edge the comparator samples FB (12/29 of VOUT) against VREF, and when VOUT lies below 1.45 V the oscillator runs for the rest of the high half of that clock period |
+| Stalled clock | CKIN stops | a clock stopped high ends the burst once CLKD rises, and one stopped low starts none |
+| Restart | VOUT falls below the power-good falling trip | PG falls, the free run resumes, and a fresh search follows the next rise |
 
-In regulation, the comparator samples FB (12/29 of VOUT) against VREF on each rising clock edge. When VOUT is below 1.45 V, the comparator raises FIRE as soon as it has decided, and the oscillator runs until the clock falls (125 ns after the edge). A burst never starts on the level that the latch holds from the edge before, because that level goes only to the logic. A burst also ends after a clock that stalls high, about 400 ns after the edge at tt against the design's 150 ns (listed in `signoff/pending`), and none starts while the clock stalls low.
-
-Each burst takes FG from NEG to VIN from the input, tops it up to its run level from VOUT, and returns it to VSS before NEG. `nbias` pumps NEG from both secondaries during every burst, and n+ junctions bound it near −0.6 V right after a refresh. It holds near −0.5 V through a 20 µs gap, so the stopped native footer passes nanoamperes at tt and ss_cold and about 1 µA at ff_hot.
+A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. Each burst takes the footer gate from NEG to VIN from the input, tops it up to its run level from VOUT, and returns it to VSS before NEG. `nbias` pumps NEG from both secondaries during every burst and holds it near −0.5 V through a 20 µs gap, so the stopped native footer passes nanoamperes at tt and ss_cold and about 4 µA at ff_hot.
 
 ## Blocks
 
@@ -35,46 +54,77 @@ Each burst takes FG from NEG to VIN from the input, tops it up to its run level 
 | `pump` | SPICE | two `dbl` stages and `dbl3` |
 | `cres` | xschem | 300 pF of MIM |
 | `nbias` | xschem | cross-coupled negative pump driven by SP and SN, 0.5 pF flying capacitors, 50 pF store, NEG bounded by four n+ junctions |
-| `ctl` | xschem | clock buffer, rising-edge delay (about 400 ns at tt, designed for 150 ns), burst gate on FIRE, footer driver between NEG and VH (VOUT less a diode, 50 pF), footer gate precharge from VIN |
+| `ctl` | xschem | clock buffer, rising-edge delay CLKD (about 400 ns at tt, designed for 150 ns), burst gate on FIRE, footer driver between NEG and VH (VOUT less a diode, 25 pF), footer gate precharge from VIN |
 | `pgd` | xschem | inverter-threshold detector with hysteresis, about 0.15 µA at 1.5 V |
 | `vdiv` | xschem | 29 segments of res_xhigh_po with MIM across each side |
 | `calsw` | xschem | FB switch and input short for calibration |
-| `cmp` | xschem and Magic | StrongARM sense amplifier, 5-bit signed trim of native MOS capacitors on its outputs, NAND latch and the FIRE gate with a mirror load; drawn as one cell of 6272 µm² with 534 fF of wiring (doc/layout.md) |
-| `trim_sar` | SystemVerilog | successive-approximation trim search, run in ngspice through d_cosim and Icarus |
+| `cmp` | xschem and Magic | StrongARM sense amplifier, 5-bit signed trim of native MOS capacitors on its outputs, NAND latch and the FIRE gate; drawn as one cell of 6272 µm² with 534 fF of wiring (*Comparator core layout*) |
+| `trim_sar` | SystemVerilog | successive-approximation trim search, run in ngspice through d_cosim and Icarus, and through the OpenROAD flow on sky130hd |
 
 ## Characteristics
 
-The figures come from the whole `signoff run` that `.ci/run` made on 2026-12-23 in a fresh clone (commit aed41cf), kept in `runs/signoff/`, with the block figures from the same run's logs. The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and capacitance) and ff_hot (0.35 V, 70 °C, low resistance and capacitance). A row that names 0.30 V or 0.25 V is run at that input at every corner. The `cmp` figures are extracted and all the others are schematic.
+The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and capacitance) and ff_hot (0.35 V, 70 °C, low resistance and capacitance). A row that names 0.30 V or 0.25 V is run at that input at every corner. In the Source column, schematic means the comparator core from its extracted netlist and every other block from its schematic, extracted means the comparator core alone from its extracted netlist, and model means the real-number model with its parameters fitted in the same run. The runs are named below the table.
 
-| Parameter | Condition | tt / ss_cold / ff_hot | Limit |
-|---|---|---|---|
-| Time to regulation | 0.3 V step, worst of 1 and 5 µA | 5.59 / 6.81 / 7.37 µs | ≤ 15 µs |
-| Lowest VOUT in regulation | worst of 1 and 5 µA | 1.419 / 1.425 / 1.413 V | ≥ 1.40 V |
-| Highest VOUT in regulation | worst of 1 and 5 µA | 1.560 / 1.497 / 1.555 V | ≤ 1.70 V |
-| Mean VOUT in regulation | lowest of 1 and 5 µA | 1.481 / 1.457 / 1.477 V | 1.40 to 1.70 V |
-| Largest voltage across a device | cold start and regulation | 1.860 / 1.799 / 1.829 V | ≤ 1.95 V |
-| Largest voltage across a device | 0.35 V input, 1 µA | 1.931 / 1.931 / – V | ≤ 1.95 V |
-| Time to regulation from 0.25 V | 5 µA | 10.35 / 11.33 µs / none (VOUT 1.183 V at 24 µs) | ≤ 15 µs (missed at ff_hot) |
-| Largest voltage across a device | clock stalled high, then low | 1.894 / 1.834 / 1.824 V | ≤ 1.95 V |
-| Input power | 0.3 V, 5 µA | 157.5 / 120.9 / 992 µW (the row is judged at tt) | ≤ 100 µW at tt (missed) |
-| Oscillator amplitude at start | 0.25 V input | 0.193 / 0.186 / 0.163 V | ≥ 0.05 V |
-| Restart to 90% amplitude | 0.3 V input | 28.6 / 34.1 / 31.3 ns | ≤ 300 ns |
-| Input energy per coulomb delivered | whole bursts, 0.3 V, `osc_restart` | 16.1 / 12.3 / 146 V | ≤ 12 V at tt (missed) |
-| Stopped input current | 20 µs after the last burst | 0.04 / 0.00 / 3.75 µA | ≤ 5 µA |
-| Footer gate pulses shorter than half a burst | regulation, both loads | 0 / 0 / 0 | 0 |
-| Offset before trim, extracted core | 30 samples, largest | 19.5 / 19.0 / 19.5 mV | |
-| Offset after trim, extracted core | 30 samples, largest | 3.48 / 2.07 / 3.56 mV | ≤ 4 mV |
-| Power-good rising trip | slow ramp | 1.264 / 1.328 / 1.177 V | 1.10 to 1.40 V |
-| Power-good hysteresis | slow ramp | 186 / 203 / 158 mV | ≥ 10 mV |
-| Power-good output below the trip | VOUT rising | 0.043 / 0.059 / 0.022 V | ≤ 0.20 V |
-| Power-good delay | 1.1 V/µs ramp | 56.5 / 45.6 / 75.4 ns | ≤ 100 ns |
-| Divider current | VOUT 1.70 V | 128 / 112 / 151 nA | ≤ 200 nA |
+| Parameter | Condition | tt / ss_cold / ff_hot | Limit | Source | Run |
+|---|---|---|---|---|---|
+| Time to regulation | 0.3 V step, worst of 1 and 5 µA | 5.59 / 6.81 / 7.34 µs | ≤ 15 µs | schematic | S |
+| Time to regulation from 0.25 V | 5 µA | 10.35 / 11.33 µs / none (VOUT 1.183 V at 24 µs) | ≤ 15 µs (missed at ff_hot) | schematic | S |
+| Lowest VOUT in regulation | worst of 1 and 5 µA | 1.419 / 1.425 / 1.413 V | ≥ 1.40 V | schematic | S |
+| Highest VOUT in regulation | worst of 1 and 5 µA | 1.560 / 1.497 / 1.555 V | ≤ 1.70 V | schematic | S |
+| Mean VOUT in regulation | lowest of 1 and 5 µA | 1.481 / 1.457 / 1.477 V | 1.40 to 1.70 V | schematic | S |
+| Largest voltage across a device | cold start and regulation | 1.860 / 1.799 / 1.829 V | ≤ 1.95 V | schematic | S |
+| Largest voltage across a device | 0.35 V input, 1 µA | 1.931 / 1.931 / – V | ≤ 1.95 V | schematic | S |
+| Largest voltage across a device | clock stalled high, then low | 1.894 / 1.834 / 1.824 V | ≤ 1.95 V | schematic | S |
+| Input power | 0.3 V, 5 µA | 157.5 µW at tt | ≤ 100 µW at tt (missed) | schematic | S |
+| Oscillator amplitude at start | 0.25 V input | 0.193 / 0.186 / 0.163 V | ≥ 0.05 V | schematic | S |
+| Restart to 90% amplitude | 0.3 V input | 28.6 / 34.1 / 31.3 ns | ≤ 300 ns | schematic | S |
+| Input energy per coulomb delivered | whole bursts, 0.3 V, `osc_restart` | 16.1 V at tt | ≤ 12 V at tt (missed) | schematic | S |
+| Stopped input current | 20 µs after the last burst | 0.04 / 0.00 / 3.75 µA | ≤ 5 µA | schematic | S |
+| Footer gate pulses shorter than half a burst | regulation, both loads | 0 / 0 / 0 | 0 | schematic | S |
+| Offset before trim | 30 samples, largest | 19.5 / 19.0 / 19.5 mV | | extracted | S |
+| Offset after trim | 30 samples, largest | 3.48 / 2.07 / 3.56 mV | ≤ 4 mV | extracted | S, C |
+| Trim step at vreg | 30 samples | 1.60 to 1.97 / 1.46 to 1.72 / 1.78 to 2.17 mV | | extracted | L |
+| Comparator input-referred noise | frozen at its balanced point, band 1/(2 t_int) | 328 / 444 / 359 µV rms | | extracted, estimate | N |
+| Divider noise at FB | same band | 37 / 34 / 43 µV rms | | schematic, estimate | N |
+| Power-good rising trip | slow ramp | 1.264 / 1.328 / 1.177 V | 1.10 to 1.40 V | schematic | S |
+| Power-good hysteresis | slow ramp | 186 / 203 / 158 mV | ≥ 10 mV | schematic | S |
+| Power-good output below the trip | VOUT rising | 0.043 / 0.059 / 0.022 V | ≤ 0.20 V | schematic | S |
+| Power-good delay | 1.1 V/µs ramp | 56.5 / 45.6 / 75.4 ns | ≤ 100 ns | schematic | S |
+| Divider current | VOUT 1.70 V | 128 / 112 / 151 nA | ≤ 200 nA | schematic | S |
+| Time to regulation, model | corner's own input, 5 µA | MODEL_T / MODEL_T_SS / MODEL_T_FF µs | | model | S |
+| Model against transistors | time to regulation, same corner and run | MODEL_ERR | ≤ 20 % | model, schematic | S |
+| VOUT band of the model | cold start at 5 µA, 3 µs after calibration to 50 µs | MODEL_BAND | 1.40 to 1.70 V | model | S |
+| Calibration logic, failed checks | self-checking bench, 78 offsets | 0 | 0 | logic | S |
+| Calibration logic, unknown outputs after reset | Icarus reset test | 0 | 0 | logic | S |
+| Routed calibration logic, setup and hold slack | slow and fast Liberty, 5 % derate | SETUP / HOLD ns | ≥ 0 | routed | S |
+| Routed calibration logic, routing violations | detailed route | 0 | 0 | routed | S |
+
+Runs:
+
+- S: the whole `signoff run signoff/weirboost.toml` that `.ci/run` made in a fresh clone at commit CI_COMMIT, kept in `runs/signoff/`.
+- C: the whole `signoff run signoff/cmp.toml` of the same `.ci/run`, on the drawn core alone, which ends in SIGNOFF PASS.
+- L: `signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30` on the extracted core (*Comparator core layout*, section Checks).
+- N: `make noise` (*Noise*).
 
 The stall figure comes from the `stall` testbench, in which a 30 µA load step makes the loop burst and the clock stops high for 3 µs at the start of the first burst after 17 µs, and then low for 3 µs. The burst under the high stop runs until CLKD ends it.
 
+## Model records
+
+The real-number model (*Real-number model*) runs records far too long for the transistors. Each record starts from a cold start and steps the load between 1 and 5 µA and the input between 0.25 and 0.35 V every 500 µs. The tables of `make records` give the ripple, the input power and the efficiency of every segment at each corner, in `runs/model/`.
+
+Each cell gives the mean VOUT, the ripple peak to peak, the input power and the end-to-end efficiency (power into the load and 1 MΩ over the power at VIN), all from the model (`make records` at commit aea2185).
+
+| Input, load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.25 V, 1 µA | 1.472 V, 52 mV p-p, 93.2 µW, 3.91 % | 1.463 V, 42 mV p-p, 65.4 µW, 5.51 % | 1.114 V, 190 mV p-p, 976.0 µW, 0.24 % |
+| 0.25 V, 5 µA | 1.470 V, 53 mV p-p, 171.1 µW, 5.56 % | 1.461 V, 44 mV p-p, 126.8 µW, 7.44 % | 1.110 V, 178 mV p-p, 941.9 µW, 0.72 % |
+| 0.30 V, 5 µA | 1.496 V, 106 mV p-p, 126.0 µW, 7.71 % | – | – |
+| 0.35 V, 1 µA | 1.531 V, 172 mV p-p, 59.4 µW, 6.52 % | 1.513 V, 141 mV p-p, 46.3 µW, 8.22 % | 1.484 V, 95 mV p-p, 370.3 µW, 1.00 % |
+| 0.35 V, 5 µA | 1.529 V, 172 mV p-p, 109.2 µW, 9.14 % | 1.511 V, 143 mV p-p, 91.2 µW, 10.78 % | 1.481 V, 97 mV p-p, 505.0 µW, 1.90 % |
+
 ## Input power
 
-The input power is split item by item in every top run, and doc/power_budget.md explains the items. At tt, 0.3 V and 5 µA the run above gives:
+The input power is split item by item in every top run, and *Input power budget* explains the items. At tt, 0.3 V and 5 µA run S gives:
 
 | Item | Input power |
 |---|---|
@@ -85,14 +135,32 @@ The input power is split item by item in every top run, and doc/power_budget.md 
 | Sum | 157.1 µW (input_power 157.5 µW) |
 | Share paid for the footer gate charge | 27.4 µW |
 
-The steady bursts cost about 13.4 V of input energy per coulomb of pump output, and every microampere drawn from VOUT costs about 4 µW at the input. The drawn comparator takes about 1.3 µA from VOUT at tt (its larger regenerative pair and the trim capacitors on its outputs hold the trimmed offset under 4 mV), and the footer gate takes about 7.9 pC a burst. At ff_hot the bursts are far less efficient, and the input power reaches several hundred microwatts, although no row of the specification states it there.
+The steady bursts cost about 13.4 V of input energy per coulomb of pump output, so every microampere drawn from VOUT costs about 13 µW at the input. The drawn comparator takes about 1.3 µA from VOUT at tt, and the footer gate takes about 7.9 pC a burst.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the comparator's noise is only an estimate from .noise at one frozen operating point. Referred to VOUT, the comparator's noise is about 0.8 mV rms at tt, a fifth to a third of the trim step at the comparator input, and the divider adds about 2 % of a step. The kit's res_xhigh_po makes almost no noise in .noise, so the divider figure is taken from 4kT times the real part of the impedance at FB. *Noise* gives the method.
 
 ## What is not met
 
-The input power misses its row at tt. The steady bursts alone cost more than 100 µW at the present 13.4 V per coulomb, the footer gate charge is five times its design budget, and the comparator's current from VOUT is above its share. Start-up from 0.25 V is not reached on fast silicon at 70 °C (schematic), so the circuit starts from the bottom of the input range only on typical and slow silicon. There the free run draws about 11.5 mA, the tank swings too little, VOUT is still near 1.2 V after 46 µs, and three changes to the start-up path did not fix it. Each of these stands in `signoff/pending`, and `doc/attempts.md` records what was tried.
+The input power misses its row at tt. The steady bursts alone cost more than 100 µW at the present 13.4 V per coulomb, the footer gate charge is five times its design budget, and the comparator's current from VOUT is above its share. Start-up from 0.25 V is not reached on fast silicon at 70 °C, so the circuit starts from the bottom of the input range only on typical and slow silicon. There the free run draws about 11.5 mA, the tank swings too little, VOUT is still near 1.2 V after 46 µs, and three changes to the start-up path did not fix it. Each of these stands in `signoff/pending`, and *Attempts at missed limits* records what was tried.
 
 ## Curves
 
 ![Cold start at tt with a 5 µA load: input current, VOUT, PG, CAL and BELOW](cold_start_tt.png)
+
+The cold start comes from `make sim` (top run at tt, schematic).
+
+![Three burst periods in regulation at tt, 0.3 V and 5 µA: VOUT, FG, CLK and input current](burst_tt.png)
+
+The burst record comes from the top run at tt with 5 µA (`make burst-plot`, schematic), which regulates at 5.595 µs. Each burst lasts about 142 ns.
+
+![Load and input steps in the real-number model at tt](model_load_step.png)
+
+The load and input steps come from the tt record of `make records` (model).
+
+![Offset before and after trim over 30 mismatch samples at each corner](offset_trim.png)
+
+The offsets come from run S (extracted core). values.csv labels these rows schematic because the configuration is of kind models, while the comparator core is simulated from its extracted layout.
 
 ![Drawn comparator core](cmp_layout.png)

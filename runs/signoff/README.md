@@ -1,6 +1,6 @@
 # Signoff figures
 
-`table.md`, `values.csv` and `verdict.txt` are the output of the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone at commit aed41cf, copied from its `build/signoff/weirboost/spec/` and its log by `make record`. `cmp_table.md` and `cmp_verdict.txt` come from `signoff run signoff/cmp.toml` in the same `.ci/run`, whose verdict is SIGNOFF PASS. The whole `.ci/run` took 50.2 minutes on 8 cores for both configurations.
+`table.md`, `values.csv` and `verdict.txt` are the output of the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-23 in a fresh clone at commit aed41cf, copied from its `build/signoff/weirboost/spec/` and its log by `make record`. `cmp_table.md` and `cmp_verdict.txt` come from `signoff run signoff/cmp.toml` in the same `.ci/run`, whose verdict is SIGNOFF PASS. From the next recorded run on, `make record` also copies that run's `build/signoff/cmp/spec/values.csv` to `cmp_values.csv`, which then holds every sample's offset after trim on the extracted core as the `cmp` configuration judged it. The run at aed41cf was recorded before this, so no `cmp_values.csv` is kept from it. The whole `.ci/run` took 50.2 minutes on 8 cores for both configurations.
 
 The `cmp` figures are from its extracted layout, and the figures of `weirboost` are from the extracted comparator core and the schematics of every other block.
 
