@@ -74,7 +74,7 @@ noise: all
 	  | tee runs/noise/figures.txt
 
 # commit of the whole signoff run kept in runs/signoff
-RECORD_COMMIT := aed41cf
+RECORD_COMMIT := c03ed44
 
 # offset before and after trim from the kept signoff run
 offset-plot:

@@ -23,45 +23,45 @@ At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a sm
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-24 in a fresh clone (commit 7b4cbb4), and its table and values are kept in `runs/signoff/`. The Source column says where each figure comes from: schematic means the comparator core from its extracted netlist and every other block from its schematic, extracted means the drawn comparator core alone, model means the real-number model with its parameters fitted from block simulations of the same corner in the same run, and logic and routed mean the calibration logic in Icarus and after the OpenROAD flow. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names.
+Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-24 in a fresh clone (commit c03ed44), and its table and values are kept in `runs/signoff/`. The Source column says where each figure comes from: schematic means the comparator core from its extracted netlist and every other block from its schematic, extracted means the drawn comparator core alone, model means the real-number model with its parameters fitted from block simulations of the same corner in the same run, and logic and routed mean the calibration logic in Icarus and after the OpenROAD flow. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names.
 
 | Row | Limit | tt / ss_cold / ff_hot | Source | Status |
 |---|---|---|---|---|
-| osc_start, amplitude from 0.25 V | ≥ 0.05 V | R_OSC_START | schematic | met |
-| osc_restart, start to 90% | ≤ 300 ns | R_OSC_RESTART | schematic | met |
-| regulation_time at 0.3 V | ≤ 15 µs | R_REG_TIME | schematic | met |
-| vout_low | ≥ 1.40 V | R_VOUT_LOW | schematic | met |
-| vout_high | ≤ 1.70 V | R_VOUT_HIGH | schematic | met |
-| device_stress | ≤ 1.95 V | R_STRESS | schematic | met |
-| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | R_FUNCTION | schematic | met |
-| input_power at 0.3 V, 5 µA | ≤ 100 µW | R_POWER (tt only) | schematic | missed |
-| offset_trimmed, 30 samples | ≤ 4 mV | R_OFFSET_AFTER | extracted | met |
-| offset_untrimmed, 30 samples | report | R_OFFSET_BEFORE | extracted | |
-| pg_trip | 1.10 to 1.40 V | R_PG_TRIP | schematic | met |
-| pg_hysteresis | ≥ 10 mV | R_PG_HYST | schematic | met |
-| pg_start | ≤ 0.20 V | R_PG_START | schematic | met |
-| model_agreement, time to regulation of the model against the transistors | ≤ 20 % | R_MODEL_ERR | model and schematic | met |
-| logic_bench, failed checks of the bench around the model's comparator | 0 | R_LOGIC | logic | met |
-| logic_reset | 0 unknown outputs | R_RESET | logic | met |
-| flow_setup_slack, flow_hold_slack, slow and fast corners, 5 % derate | ≥ 0 ns | R_FLOW_SLACK | routed | met |
-| flow_violations | 0 | R_FLOW_DRC | routed | met |
-| osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | R_OSC_020 | schematic | met (stretch) |
-| regulation_time_fast (stretch) | ≤ 5 µs at tt | R_REG_FAST | schematic | missed (stretch) |
-| stall_stress (own row), clock stopped at the start of a burst | ≤ 1.95 V | R_STALL | schematic | met |
-| pg_delay (own row) | ≤ 100 ns | R_PG_DELAY | schematic | met |
-| divider_current (own row) | ≤ 200 nA at 1.70 V | R_DIV | schematic | met |
-| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | R_STOP | schematic | met |
-| burst_energy (own row) | ≤ 12 V at tt | R_BURST_E | schematic | missed |
-| runt_bursts (own row) | 0 | R_RUNTS | schematic | met |
-| stress_035 (own row), 0.35 V and 1 µA | ≤ 1.95 V | R_STRESS_035 | schematic | met |
-| start_025 and start_025_ss_cold (own rows), regulation time from 0.25 V with 5 µA | ≤ 15 µs | R_START_025 | schematic | missed at ff_hot |
-| model_vout_low, model_vout_high (own rows), the model's band after its cold start | 1.40 to 1.70 V | R_MODEL_BAND | model | met |
+| osc_start, amplitude from 0.25 V | ≥ 0.05 V | 0.193 / 0.186 / 0.163 V | schematic | met |
+| osc_restart, start to 90% | ≤ 300 ns | 28.6 / 34.1 / 31.3 ns | schematic | met |
+| regulation_time at 0.3 V | ≤ 15 µs | 5.60 / 6.81 / 7.34 µs | schematic | met |
+| vout_low | ≥ 1.40 V | 1.419 / 1.425 / 1.413 V | schematic | met |
+| vout_high | ≤ 1.70 V | 1.560 / 1.497 / 1.555 V | schematic | met |
+| device_stress | ≤ 1.95 V | 1.860 / 1.799 / 1.829 V | schematic | met |
+| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.481 / 1.457 / 1.477 V | schematic | met |
+| input_power at 0.3 V, 5 µA | ≤ 100 µW | 157.5 µW (tt only) | schematic | missed |
+| offset_trimmed, 30 samples | ≤ 4 mV | 3.48 / 2.07 / 3.56 mV | extracted | met |
+| offset_untrimmed, 30 samples | report | 19.5 / 19.0 / 19.5 mV | extracted | |
+| pg_trip | 1.10 to 1.40 V | 1.264 / 1.328 / 1.177 V | schematic | met |
+| pg_hysteresis | ≥ 10 mV | 186 / 203 / 158 mV | schematic | met |
+| pg_start | ≤ 0.20 V | 0.043 / 0.059 / 0.022 V | schematic | met |
+| model_agreement, time to regulation of the model against the transistors | ≤ 20 % | 2.59 / 0.96 / 1.62 % | model and schematic | met |
+| logic_bench, failed checks of the bench around the model's comparator | 0 | 0 | logic | met |
+| logic_reset | 0 unknown outputs | 0 | logic | met |
+| flow_setup_slack, flow_hold_slack, slow and fast corners, 5 % derate | ≥ 0 ns | setup 194.76 ns, hold 0.110 ns | routed | met |
+| flow_violations | 0 | 0 | routed | met |
+| osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | 0.150 V (tt only) | schematic | met (stretch) |
+| regulation_time_fast (stretch) | ≤ 5 µs at tt | 5.60 µs (tt only) | schematic | missed (stretch) |
+| stall_stress (own row), clock stopped at the start of a burst | ≤ 1.95 V | 1.894 / 1.834 / 1.824 V | schematic | met |
+| pg_delay (own row) | ≤ 100 ns | 56.5 / 45.6 / 75.4 ns | schematic | met |
+| divider_current (own row) | ≤ 200 nA at 1.70 V | 128 / 112 / 151 nA | schematic | met |
+| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | 0.04 / 0.00 / 3.75 µA | schematic | met |
+| burst_energy (own row) | ≤ 12 V at tt | 16.1 V (tt only) | schematic | missed |
+| runt_bursts (own row) | 0 | 0 / 0 / 0 | schematic | met |
+| stress_035 (own row), 0.35 V and 1 µA | ≤ 1.95 V | 1.931 / 1.931 / – V | schematic | met |
+| start_025 and start_025_ss_cold (own rows), regulation time from 0.25 V with 5 µA | ≤ 15 µs | 10.35 / 11.33 µs / none (VOUT 1.183 V at 24 µs) | schematic | missed at ff_hot |
+| model_vout_low, model_vout_high (own rows), the model's band after its cold start | 1.40 to 1.70 V | 1.444 to 1.552 / 1.440 to 1.484 / 1.435 to 1.534 V | model | met |
 
-The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): R_CMP_OFFSET at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
+The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): 3.48 mV at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
 
-The real-number model in `model/` (*Real-number model*) takes every parameter from block simulations of the corner in the same run, and its time to regulation is R_MODEL_T against R_TRAN_T µs on the transistors. Its records of 3.5 ms at each corner (`make records`, kept in `runs/model/`) give the ripple, the input power and the efficiency while the load steps between 1 and 5 µA and the input between 0.25 and 0.35 V. At tt, 0.3 V and 5 µA the model draws 126.0 µW against the transistors' R_POWER, and it loses regulation from 0.25 V at ff_hot as the transistors do. The calibration logic passes its self-checking bench around the model's comparator (78 offsets over three trim steps) and its reset test, and the OpenROAD flow routes it on sky130hd with no violation.
+The real-number model in `model/` (*Real-number model*) takes every parameter from block simulations of the corner in the same run, and its time to regulation is 5.45 / 11.44 / 5.19 against 5.60 / 11.33 / 5.11 µs on the transistors. Its records of 3.5 ms at each corner (`make records`, kept in `runs/model/`) give the ripple, the input power and the efficiency while the load steps between 1 and 5 µA and the input between 0.25 and 0.35 V. At tt, 0.3 V and 5 µA the model draws 126.0 µW against the transistors' 157.5 µW, and it loses regulation from 0.25 V at ff_hot as the transistors do. The calibration logic passes its self-checking bench around the model's comparator (78 offsets over three trim steps) and its reset test, and the OpenROAD flow routes it on sky130hd with no violation.
 
-At ff_hot from 0.25 V, VOUT is still at 1.183 V at the end of the 24 µs start bench. The input power at tt splits into 143.3 µW of steady bursts (13.4 V of input energy per coulomb), 13.9 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.4 µW of the total (*Input power budget*). `signoff/pending` lists these with every missed row and budget, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took R_CI_MINUTES minutes on 8 cores (commit 7b4cbb4).
+At ff_hot from 0.25 V, VOUT is still at 1.183 V at the end of the 24 µs start bench. The input power at tt splits into 143.3 µW of steady bursts (13.4 V of input energy per coulomb), 13.9 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.4 µW of the total (*Input power budget*). `signoff/pending` lists these with every missed row and budget, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 55.2 minutes on 8 cores (commit c03ed44).
 
 ![Cold start at tt with a 5 µA load](doc/cold_start_tt.png)
 

@@ -91,17 +91,17 @@ The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and
 | Power-good output below the trip | VOUT rising | 0.043 / 0.059 / 0.022 V | ≤ 0.20 V | schematic | S |
 | Power-good delay | 1.1 V/µs ramp | 56.5 / 45.6 / 75.4 ns | ≤ 100 ns | schematic | S |
 | Divider current | VOUT 1.70 V | 128 / 112 / 151 nA | ≤ 200 nA | schematic | S |
-| Time to regulation, model | corner's own input, 5 µA | MODEL_T / MODEL_T_SS / MODEL_T_FF µs | | model | S |
-| Model against transistors | time to regulation, same corner and run | MODEL_ERR | ≤ 20 % | model, schematic | S |
-| VOUT band of the model | cold start at 5 µA, 3 µs after calibration to 50 µs | MODEL_BAND | 1.40 to 1.70 V | model | S |
+| Time to regulation, model | corner's own input, 5 µA | 5.45 / 11.44 / 5.19 µs (transistors 5.60 / 11.33 / 5.11 µs) | | model | S |
+| Model against transistors | time to regulation, same corner and run | 2.59 / 0.96 / 1.62 % | ≤ 20 % | model, schematic | S |
+| VOUT band of the model | cold start at 5 µA, 3 µs after calibration to 50 µs | 1.444 to 1.552 / 1.440 to 1.484 / 1.435 to 1.534 V | 1.40 to 1.70 V | model | S |
 | Calibration logic, failed checks | self-checking bench, 78 offsets | 0 | 0 | logic | S |
 | Calibration logic, unknown outputs after reset | Icarus reset test | 0 | 0 | logic | S |
-| Routed calibration logic, setup and hold slack | slow and fast Liberty, 5 % derate | SETUP / HOLD ns | ≥ 0 | routed | S |
+| Routed calibration logic, setup and hold slack | slow and fast Liberty, 5 % derate | 194.76 / 0.110 ns | ≥ 0 | routed | S |
 | Routed calibration logic, routing violations | detailed route | 0 | 0 | routed | S |
 
 Runs:
 
-- S: the whole `signoff run signoff/weirboost.toml` that `.ci/run` made in a fresh clone at commit CI_COMMIT, kept in `runs/signoff/`.
+- S: the whole `signoff run signoff/weirboost.toml` that `.ci/run` made in a fresh clone at commit c03ed44, kept in `runs/signoff/`.
 - C: the whole `signoff run signoff/cmp.toml` of the same `.ci/run`, on the drawn core alone, which ends in SIGNOFF PASS.
 - L: `signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30` on the extracted core (*Comparator core layout*, section Checks).
 - N: `make noise` (*Noise*).

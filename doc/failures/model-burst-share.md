@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The whole signoff run at commit 7b4cbb4 missed model_agreement and model_vout_low at ff_hot. The model regulated at 15.14 us against 5.11 us on the transistors, and its VOUT fell to 1.390 V at the start of every burst.
+A whole signoff run (`.ci/run` in a fresh clone, of an earlier version of the model that is not in the history) missed model_agreement and model_vout_low at ff_hot. The model regulated at 15.14 us against 5.11 us on the transistors, and its VOUT fell to 1.390 V at the start of every burst.
 
 ## Cause
 
@@ -14,4 +14,4 @@ The share is left out, so a burst passes the free-run fit's current at its VOUT.
 
 ## Run
 
-The whole `.ci/run` at 7b4cbb4 in a fresh clone, whose model run folders were rerun by hand with the fitted parameters and each variant of the model (schematic transistors with the extracted comparator core, and the model).
+The whole `.ci/run` in a fresh clone of that earlier version, whose model run folders were rerun by hand with the fitted parameters and each variant of the model (schematic transistors with the extracted comparator core, and the model).
