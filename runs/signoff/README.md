@@ -4,6 +4,6 @@
 
 The `cmp` figures are from its extracted layout. The figures of `weirboost` are from the extracted comparator core and the schematics of every other block, except model_agreement, model_vout_low and model_vout_high, which come from the real-number model fitted in the same run, and logic_bench, logic_reset and the three flow rows, which come from the calibration logic in Icarus and after the OpenROAD flow.
 
-Compared with the previous whole run (commit aed41cf), the circuit is the same. The new rows are model_agreement (2.59, 0.96 and 1.62 % at tt, ss_cold and ff_hot), model_vout_low and model_vout_high, logic_bench, logic_reset and the flow rows, and two planted faults are new (a kept bit of the search inverted, and the divider tap moved two segments up). Every figure of the transistor runs is as before. `start_025` still has no value at ff_hot, where VOUT is at 1.183 V at the end of the 24 us run, so the table shows the row as not measured, and its tt figure (10.35 us) is in the run's log only.
+Compared with the previous whole run (commit aed41cf), the circuit is the same. The new rows are model_agreement (2.59, 0.96 and 1.62 % at tt, ss_cold and ff_hot), model_vout_low and model_vout_high, logic_bench and the flow rows, and two planted faults are new (a kept bit of the search inverted, and the divider tap moved two segments up). Every figure of the transistor runs is as before. `start_025` still has no value at ff_hot, where VOUT is at 1.183 V at the end of the 24 us run, so the table shows the row as not measured, and its tt figure (10.35 us) is in the run's log only.
 
 The run took longer than the one before because the model bench runs a 16 us transistor cold start at each corner, and the planted divider fault runs the model bench again at all three corners.
