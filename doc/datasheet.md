@@ -112,7 +112,7 @@ The stall figure comes from the `stall` testbench, in which a 30 µA load step m
 
 The real-number model (*Real-number model*) runs records far too long for the transistors. Each record starts from a cold start and steps the load between 1 and 5 µA and the input between 0.25 and 0.35 V every 500 µs. The tables of `make records` give the ripple, the input power and the efficiency of every segment at each corner, in `runs/model/`.
 
-Each cell gives the mean VOUT, the ripple peak to peak, the input power and the end-to-end efficiency (power into the load and 1 MΩ over the power at VIN), all from the model (`make records` at commit aea2185).
+Each cell gives the mean VOUT, the ripple peak to peak, the input power and the end-to-end efficiency (power into the load and 1 MΩ over the power at VIN), all from the model (`make records` at commit 4749e0c).
 
 | Input, load | tt | ss_cold | ff_hot |
 |---|---|---|---|
