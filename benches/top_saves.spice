@@ -7,3 +7,8 @@
 * footer gate charge from VH, and the pump output through the last stage
 .save @m.xdut.xctl.xm51.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* VOUT current of each block, and the VH rail of ctl
+.save i(v.xdut.vprobe_cmp) i(v.xdut.vprobe_ctl) i(v.xdut.vprobe_pgd) i(v.xdut.vprobe_vdiv)
+.save i(v.xdut.vprobe_calsw) i(v.xdut.vprobe_nbias)
+.save @m.xdut.xctl.xm26.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import rawfile, spicenet
+from measure import rawfile, spicenet, vout_current
 
 VOUT_LOW = 1.40
 VOUT_HIGH = 1.70
@@ -290,6 +290,12 @@ def main(argv=None):
         budget = power_budget(time, vin * iin, pump, gate_current, pulses, whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL)
         for name, value in budget.items():
             print(f"pb_{name} = {value:.4g}")
+
+        # VOUT current of each block, and its share of the burst energy
+        currents = vout_current.block_currents(plot, dut, whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL)
+        for name, value in currents.items():
+            print(f"iv_{name}_ua = {value * 1e6:.4g}")
+            print(f"pb_{name}_uw = {budget['e_per_c_v'] * value * 1e6:.4g}")
     except MeasureError as error:
         print(f"top: regulation not measured: {error}", file=sys.stderr)
     except rawfile.RawError as error:
