@@ -23,6 +23,7 @@ HALF_BURST = 62.5e-9
 RING_DOWN = 50e-9
 PRE_ROLL = 20e-9
 SETTLED_SPAN = 40e-9
+OVERSHOOT_SPAN = 500e-9
 GATE_CURRENT = "i(@m.{dut}.xctl.xm51.msky130_fd_pr__pfet_01v8[id])"
 PUMP_CURRENTS = ("i(@m.{dut}.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id])",
                  "i(@m.{dut}.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id])")
@@ -147,6 +148,16 @@ def power_budget(time, power, pump, gate_charge, pulses, start, end):
     return items
 
 
+def pg_overshoot(time, vout, pg, high=LOGIC_HIGH, span=OVERSHOOT_SPAN):
+    """Rise of VOUT over its level at the first PG edge, within span after it: the free run's overshoot."""
+    risen = np.flatnonzero(pg > high)
+    if risen.size == 0:
+        raise MeasureError("PG never rises")
+    edge = risen[0]
+    after = (time >= time[edge]) & (time <= time[edge] + span)
+    return float(vout[after].max() - vout[edge])
+
+
 def window_stats(time, signal, start):
     """Least, greatest and time-weighted mean of signal from start to the end."""
     keep = time >= start
@@ -240,6 +251,13 @@ def main(argv=None):
     except (MeasureError, rawfile.RawError, spicenet.NetlistError) as error:
         print(f"top: {error}", file=sys.stderr)
         return 1
+
+    # overshoot at the PG trip, which ends the free run
+    try:
+        overshoot = pg_overshoot(time, rawfile.vector(plot, "v(vout)"), rawfile.vector(plot, f"v({args.dut}.pg)"))
+        print(f"pg_overshoot_mv = {overshoot * 1e3:.2f}")
+    except (MeasureError, rawfile.RawError) as error:
+        print(f"top: overshoot not measured: {error}", file=sys.stderr)
 
     # A run that never regulates still reports its stress, and leaves the rest unprinted so that those rows fail.
     try:

@@ -232,3 +232,21 @@ def test_power_budget_without_pump_charge_fails():
         top.power_budget(time, power, pump * 0, gate_current, top.gate_pulses(time, gate), 0.5e-6, 2.5e-6)
     with pytest.raises(top.MeasureError):
         top.power_budget(time, power, pump, gate_current, top.gate_pulses(time, gate), 2.5e-6, 0.5e-6)
+
+
+def test_pg_overshoot_from_the_first_edge():
+    time = np.linspace(0, 4e-6, 4001)
+    vout = np.minimum(time / 2e-6, 1.0) * 1.3
+    vout = vout + 0.02 * np.exp(-((time - 2.2e-6) / 50e-9) ** 2)
+    pg = np.where(time >= 2e-6, vout, 0.1)
+    assert top.pg_overshoot(time, vout, pg) == pytest.approx(0.02, abs=1e-3)
+
+    # a later, larger bump is outside the span and must not count
+    vout = vout + 0.05 * np.exp(-((time - 3.5e-6) / 50e-9) ** 2)
+    assert top.pg_overshoot(time, vout, pg) == pytest.approx(0.02, abs=1e-3)
+
+
+def test_pg_overshoot_fails_without_pg():
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(top.MeasureError):
+        top.pg_overshoot(time, np.full_like(time, 1.3), np.zeros_like(time))
