@@ -4,11 +4,14 @@ osc_start: oscillator start from the input step
 vin vin_s 0 pwl(0 0 10n 0 110n {vdd})
 rin vin_s vin 2
 
-* power-good held low, so the pull-up sets FG
+* power-good held low, so the pull-up sets FGS
 vpg pg_s 0 0
 rpg pg_s pg 10k
 
-xosc vin dp dn fg pg 0 osc
+* burst footer held off, as it is until VOUT can drive it
+vfgb fgb 0 0
+
+xosc vin dp dn fgs fgb pg 0 osc
 xt1 vin dp sp 0 xfmr
 xt2 vin dn sn 0 xfmr
 xpump vin vout sp sn 0 pump
@@ -26,9 +29,9 @@ dclamp vout clamp dclamp
 
 .control
 set num_threads=1
-save v(dp) v(vout) v(fg)
+save v(dp) v(vout) v(fgs)
 tran 50p 3u 0 50p
-write osc_start.raw v(dp) v(vout) v(fg)
+write osc_start.raw v(dp) v(vout) v(fgs)
 meas tran vout_end_v find v(vout) at=2.99u
 print vout_end_v
 .endc

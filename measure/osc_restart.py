@@ -1,6 +1,7 @@
 """Burst restart: start time, current, energy and stop figures"""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -8,6 +9,8 @@ import numpy as np
 from measure import rawfile, spicenet, tank, top
 
 FG_THRESHOLD = 0.1
+FOOTER_DRIVER = "i(@m.xctl.xm70.msky130_fd_pr__pfet_01v8[id])"
+FOOTER_COPIES = ("xfooter_on", "xfooter_off")
 CLOCK_THRESHOLD = 0.75
 PERIOD = 250e-9
 SETTLED_SPAN = 30e-9
@@ -44,7 +47,7 @@ def mean(time, values, start, stop):
 
 
 def bursts(time, gate, clock):
-    """Enable edge, FG rise and FG fall of every complete burst."""
+    """Enable edge, FGB rise and FGB fall of every complete burst."""
     # skip the free run before PG and any glitch through the threshold
     rises = edges(time, gate, FG_THRESHOLD, rising=True)
     falls = edges(time, gate, FG_THRESHOLD, rising=False)
@@ -72,7 +75,7 @@ def restart_time(grid, envelope, enable, stop):
 def measure(plot):
     time = plot["time"]
     drain = plot["v(dp)"]
-    found = bursts(time, plot["v(fg)"], plot["v(ckin)"])
+    found = bursts(time, plot["v(fgb)"], plot["v(ckin)"])
     if len(found) < MIN_BURSTS:
         raise MeasureError(f"{len(found)} bursts found, {MIN_BURSTS} needed")
     print(f"found {len(found)} bursts")
@@ -81,10 +84,12 @@ def measure(plot):
     input_power = plot["v(vin)"] * -plot["i(vin)"]
     pump = -plot["i(vpump)"]
     control = plot["i(vctl)"]
+    # burst footer gate charge through the driver PMOS from VOUT
+    driver = plot[FOOTER_DRIVER]
 
     grid, envelope = tank.envelope(time, drain, ENVELOPE_WINDOW)
     secondary_grid, secondary = tank.envelope(time, (plot["v(sp)"] - plot["v(sn)"]) / 2, ENVELOPE_WINDOW)
-    starts, on_currents, on_powers, charges, peaks = [], [], [], [], []
+    starts, on_currents, on_powers, charges, peaks, gate_charges = [], [], [], [], [], []
     energy = net_charge = 0.0
     for enable, rise, fall in found:
         starts.append(restart_time(grid, envelope, enable, fall))
@@ -94,6 +99,7 @@ def measure(plot):
         on_powers.append(mean(time, input_power, rise, fall))
         charge = integral(time, pump, enable, enable + PERIOD)
         charges.append(charge)
+        gate_charges.append(integral(time, driver, enable, enable + PERIOD))
         energy += integral(time, input_power, enable, enable + PERIOD)
         net_charge += charge - integral(time, control, enable, enable + PERIOD)
     if net_charge <= 0:
@@ -104,11 +110,12 @@ def measure(plot):
     gap_start = gap_stop - STOP_SPAN
     if time[-1] < gap_stop:
         raise MeasureError(f"the run ends {(gap_stop - time[-1]) * 1e6:.3g} us before the end of the gap")
-    rises = edges(time, plot["v(fg)"], FG_THRESHOLD)
+    rises = edges(time, plot["v(fgb)"], FG_THRESHOLD)
     if np.any((rises > found[-1][2]) & (rises < gap_stop)):
         raise MeasureError("the footer gate rises again inside the gap")
     stop_current = mean(time, -plot["i(vin)"], gap_start, gap_stop)
     negative = mean(time, plot["v(neg)"], gap_start, gap_stop)
+    start_gate = mean(time, plot["v(fgs)"], gap_start, gap_stop)
     refreshed = np.interp(found[-1][2] + 50e-9, time, plot["v(neg)"])
 
     last = (time >= found[-1][2] - 2 * SETTLED_SPAN) & (time < found[-1][2])
@@ -127,9 +134,45 @@ def measure(plot):
         # leaking through the doubler, which costs as much as a forward leak.
         "i_stop_ua": abs(stop_current) * 1e6,
         "neg_v": negative,
+        "fgs_stop_v": start_gate,
+        "fgb_charge_pc": np.mean(gate_charges) * 1e12,
         "neg_refresh_v": refreshed,
         "freq_mhz": frequency / 1e6,
         "sec_peak_v": max(peaks),
+    }
+
+
+def footer_sizes(text):
+    """W, L and nf of the burst footer M11 in osc and of each copy in the bench, by instance."""
+    sizes = {}
+    subcircuit = None
+    for line in spicenet._logical_lines(text):
+        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
+        if words[0] == ".subckt":
+            subcircuit = words[1]
+        elif words[0] == ".ends":
+            subcircuit = None
+        elif (subcircuit == "osc" and words[0] == "xm11") or (subcircuit is None and words[0] in FOOTER_COPIES):
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            sizes[words[0]] = tuple(float(values[key]) for key in ("w", "l", "nf"))
+    return sizes
+
+
+def footer_figures(plot, text):
+    """On-resistance and off current of the copies of the burst footer from the operating point."""
+    sizes = footer_sizes(text)
+    missing = [name for name in ("xm11",) + FOOTER_COPIES if name not in sizes]
+    if missing:
+        raise MeasureError(f"no burst footer {', '.join(missing)} in the netlist")
+    for name in FOOTER_COPIES:
+        if sizes[name] != sizes["xm11"]:
+            raise MeasureError(f"{name} is W, L, nf = {sizes[name]}, and M11 of osc is {sizes['xm11']}")
+    on_current = abs(float(plot["i(vfooter_on)"][0]))
+    if on_current <= 0:
+        raise MeasureError("no current through the burst footer copy")
+    return {
+        "fgb_ron_ohm": abs(float(plot["v(footer_on)"][0])) / on_current,
+        "fgb_off_ua": abs(float(plot["i(vfooter_off)"][0])) * 1e6,
     }
 
 
@@ -144,9 +187,13 @@ def main(path=None):
     path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "osc_restart.raw")
     print(f"reading {path}")
     try:
+        folder = os.path.dirname(os.path.abspath(path))
         plot = rawfile.read(path)
         figures = measure(plot)
-        peak, where = stress(plot, os.path.dirname(os.path.abspath(path)))
+        operating = os.path.join(folder, "osc_restart_op.raw")
+        print(f"reading {operating}")
+        figures.update(footer_figures(rawfile.read(operating), top.read_netlist(folder)))
+        peak, where = stress(plot, folder)
     except (rawfile.RawError, KeyError, MeasureError, top.MeasureError, spicenet.NetlistError) as error:
         print(f"osc_restart: {error}")
         return 1

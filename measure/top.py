@@ -23,7 +23,7 @@ HALF_BURST = 62.5e-9
 RING_DOWN = 50e-9
 PRE_ROLL = 20e-9
 SETTLED_SPAN = 40e-9
-GATE_CURRENT = "i(@m.{dut}.xctl.xm51.msky130_fd_pr__pfet_01v8[id])"
+GATE_CURRENT = "i(@m.{dut}.xctl.xm70.msky130_fd_pr__pfet_01v8[id])"
 PUMP_CURRENTS = ("i(@m.{dut}.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id])",
                  "i(@m.{dut}.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id])")
 
@@ -111,7 +111,7 @@ def power_budget(time, power, pump, gate_charge, pulses, start, end):
     the burst energy shared between the footer gate and the rest of VOUT by the charge each takes."""
     if end <= start:
         raise MeasureError("no whole burst period for the power budget")
-    # The footer gate leaves NEG before it crosses the threshold, so each burst starts PRE_ROLL earlier.
+    # The tank starts before the burst footer gate crosses the threshold, so each burst starts PRE_ROLL earlier.
     inside = [p for p in pulses if start <= p[0] - PRE_ROLL < end]
     whole = steady = runt = 0.0
     for index, (rise, fall) in enumerate(inside):
@@ -275,8 +275,8 @@ def main(argv=None):
         power = average_power(time, vin, iin, after[0][0], after[-1][0])
         print(f"pin_avg_uw = {power * 1e6:.3f}")
 
-        # runt bursts: footer gate pulses shorter than half a burst once the loop runs
-        pulses = gate_pulses(time, rawfile.vector(plot, f"v({dut}.fg)"))
+        # runt bursts: burst footer gate pulses shorter than half a burst once the loop runs
+        pulses = gate_pulses(time, rawfile.vector(plot, f"v({dut}.fgb)"))
         short = runts(pulses, t_loop)
         print(f"top: {len(short)} footer gate pulses under {HALF_BURST * 1e9:.1f} ns after {t_loop * 1e6:.3f} us", file=sys.stderr)
         print(f"runts = {len(short)}")

@@ -2,7 +2,7 @@
 
 .subckt weirboost vin vout vref ckin vss
 * oscillator and clock boost
-xosc vin dp dn fg pg vss osc
+xosc vin dp dn fgs fgb pg vss osc
 xt1 vin dp sp vss xfmr
 xt2 vin dn sn vss xfmr
 
@@ -12,7 +12,7 @@ xres vout vss cres
 xneg sp sn neg vout vss nbias
 
 * burst control
-xctl ckin clk pg cal fire neg fg vout vss vin ctl
+xctl ckin clk pg cal fire neg fgs fgb vout vss vin ctl
 xpgd vout pg vss pgd
 
 * regulation loop

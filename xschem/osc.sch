@@ -6,15 +6,17 @@ S {}
 E {}
 T {LC oscillator} -400 -560 0 0 0.4 0.4 {}
 T {W=2400u L=0.8u nf=240: L=0.8u for Vth near 0 and low gds, W to swing the primary close to VIN} 40 -420 0 0 0.2 0.2 {}
-T {W=2400u L=0.8u nf=240: series resistance small against the tank; W=1200u cut the burst current to 227 uA at tt and, through the weaker secondary swing, left NEG at -0.17 V} 40 -220 0 0 0.2 0.2 {}
+T {M3 start footer, W=2400u L=0.8u nf=240: carries the cold start with FGS at VIN from the pull-up, then sits at NEG while PG is high. W=1200u cut the burst current to 227 uA at tt and, through the weaker secondary swing, left NEG at -0.17 V} 40 -220 0 0 0.2 0.2 {}
+T {M11 burst footer, nfet_01v8_lvt W=480u L=0.15u nf=48: about 2.2 ohm with FGB at 1.40 V and 1 pF of gate, so a burst takes about 1.1 pC from VOUT against 7.9 pC for M3 cycled from NEG. lvt conducts from about 0.5 V of VOUT in the free run and still leaks only tens of nA at ff_hot with FGB at VSS} 340 -220 0 0 0.2 0.2 {}
 T {8 x 50u x 50u: 40 pF across the tank, with the pair and the transformers sets about 152 MHz at tt} 620 -560 0 0 0.2 0.2 {}
 T {30u x 30u from DP to VSS: imbalance, turns the supply or footer step into a differential kick} 620 -160 0 0 0.2 0.2 {}
-T {W=400u L=0.35u nf=80: pull-up, open once PGH is above VIN. It works in weak inversion at 0.25 V and 0 C, and W sets the time for FG to follow the input to about 1 us} -400 -120 0 0 0.2 0.2 {}
-T {W=10u L=0.8u: native diode, blocks current from FG back to VIN; L=0.8u for a threshold above zero} -400 60 0 0 0.2 0.2 {}
+T {W=400u L=0.35u nf=80: pull-up, open once PGH is above VIN. It works in weak inversion at 0.25 V and 0 C, and W sets the time for FGS to follow the input to about 1 us} -400 -120 0 0 0.2 0.2 {}
+T {W=10u L=0.8u: native diode, blocks current from FGS back to VIN; L=0.8u for a threshold above zero} -400 60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=DP}
 C {devices/iopin.sym} -400 -440 0 0 {name=p3 lab=DN}
-C {devices/iopin.sym} -400 -410 0 0 {name=p4 lab=FG}
+C {devices/iopin.sym} -400 -410 0 0 {name=p4 lab=FGS}
+C {devices/iopin.sym} -400 -395 0 0 {name=p7 lab=FGB}
 C {devices/ipin.sym} -400 -380 0 0 {name=p5 lab=PG}
 C {devices/iopin.sym} -400 -350 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -400 0 0 {name=M1 W=2400 L=0.8 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
@@ -29,7 +31,7 @@ C {devices/lab_pin.sym} 320 -370 0 1 {name=l7 lab=CS}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -200 0 0 {name=M3 W=2400 L=0.8 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l9 lab=CS}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=FG}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=FGS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -480 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
@@ -67,11 +69,11 @@ C {devices/lab_pin.sym} -280 -40 0 1 {name=l34 lab=VIN}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -300 120 0 0 {name=M5 W=10 L=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 90 0 1 {name=l35 lab=PU}
 C {devices/lab_pin.sym} -320 120 0 0 {name=l36 lab=PU}
-C {devices/lab_pin.sym} -280 150 0 1 {name=l37 lab=FG}
+C {devices/lab_pin.sym} -280 150 0 1 {name=l37 lab=FGS}
 C {devices/lab_pin.sym} -280 120 0 1 {name=l38 lab=VSS}
 T {PG reaches the pull-up only through M6, so the input step that couples into the 400u gate stays off PG} -400 240 0 0 0.2 0.2 {}
 T {M6 nfet_01v8 W=1u L=0.5u: diode from PG to PGH, holds PGH a threshold below PG so that M4 sees at most VOUT - 0.5 V against a drain near NEG} -400 270 0 0 0.2 0.2 {}
-T {M7, M8 native W=0.84u L=0.8u nf=2 in series: empty PGH after the input step while PG is low; the stack halves their leakage from PGH once PGB is low. W=0.42u left FG 0.03 V behind at 0.5 us at ss_cold} -400 300 0 0 0.2 0.2 {}
+T {M7, M8 native W=0.84u L=0.8u nf=2 in series: empty PGH after the input step while PG is low; the stack halves their leakage from PGH once PGB is low. W=0.42u left FGS 0.03 V behind at 0.5 us at ss_cold} -400 300 0 0 0.2 0.2 {}
 T {M9 W=2u L=0.35u, M10 W=1u L=0.5u: PGB, PG inverted in the VIN range, a small load on PG} -400 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 420 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 390 0 1 {name=l39 lab=PG}
@@ -98,3 +100,8 @@ C {devices/lab_pin.sym} 120 490 0 1 {name=l55 lab=PGB}
 C {devices/lab_pin.sym} 80 520 0 0 {name=l56 lab=PG}
 C {devices/lab_pin.sym} 120 550 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 120 520 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M11 W=480 L=0.15 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l59 lab=CS}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l60 lab=FGB}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l62 lab=VSS}

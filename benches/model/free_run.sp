@@ -24,12 +24,12 @@ bload vout 0 i = {iload} * (1 - exp(-v(vout) / 0.05))
 * zero-volt source on the pump output
 vpump vout vpump_out 0
 
-xosc vin dp dn fg pg 0 osc
+xosc vin dp dn fgs fgb pg 0 osc
 xt1 vin dp sp 0 xfmr
 xt2 vin dn sn 0 xfmr
 xpump vin vpump_out sp sn 0 pump
 xres vout 0 cres
-xctl ckin clk pg cal fire neg fg vout 0 vin ctl
+xctl ckin clk pg cal fire neg fgs fgb vout 0 vin ctl
 xnbias sp sn neg vout 0 nbias
 
 .include $ROOT/spice/xfmr.spice
@@ -37,7 +37,7 @@ xnbias sp sn neg vout 0 nbias
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(dp) v(dn) v(fg) i(vin) i(vpump)
+save v(vin) v(vout) v(dp) v(dn) v(fgs) v(fgb) i(vin) i(vpump)
 * Stop once VOUT is past the highest power-good trip, because PG never rises here.
 stop when v(vout) > 1.7
 tran 50p 30u 0 0.25n

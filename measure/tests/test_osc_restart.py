@@ -28,13 +28,15 @@ def plot(growths=(10e-9, 30e-9), frequency=150e6, length=22e-6, ratios=(2.3, 2.3
         "v(sp)": -0.1 + secondary * np.sin(2 * np.pi * frequency * time),
         "v(sn)": -0.1 - secondary * np.sin(2 * np.pi * frequency * time),
         "v(vin)": np.full_like(time, 0.3),
-        "v(fg)": gate,
+        "v(fgb)": gate,
         "v(ckin)": clock,
         "v(neg)": np.where(time < 1.7e-6, -0.3, -0.2),
         "v(vout)": np.full_like(time, 1.5),
         "i(vin)": np.where(running, -10e-3, -2e-6),
         "i(vpump)": np.where(running, -300e-6, 0.0),
         "i(vctl)": np.zeros_like(time),
+        "v(fgs)": np.where(time < 1.7e-6, -0.3, -0.2),
+        osc_restart.FOOTER_DRIVER: np.where(running, 1e-5, 0.0),
     }
 
 
@@ -52,13 +54,16 @@ def test_figures_of_a_known_burst_train():
     assert abs(figures["neg_refresh_v"] + 0.3) < 0.001
     assert abs(figures["freq_mhz"] - 150) < 2
     assert abs(figures["sec_peak_v"] - 0.575) < 0.01
+    assert abs(figures["fgs_stop_v"] + 0.2) < 0.001
+    # 10 uA for the 123 ns of each burst inside its clock period
+    assert abs(figures["fgb_charge_pc"] - 1.23) < 0.02
 
 
 def test_free_run_is_not_a_burst():
     print("checking that a 300 ns free run before the bursts is skipped")
     data = plot()
     free = (data["time"] >= 2e-9) & (data["time"] < 302e-9)
-    data["v(fg)"][free] = 1.0
+    data["v(fgb)"][free] = 1.0
     data["i(vpump)"][free] = -1e-3
     figures = osc_restart.measure(data)
     assert abs(figures["i_on_ua"] - 300) < 5
@@ -93,14 +98,14 @@ def test_missing_secondary_fails():
 def test_control_current_lowers_net_charge():
     print("checking that charge drawn by the control raises the energy per coulomb")
     data = plot()
-    data["i(vctl)"] = np.where(data["v(fg)"] > 0, 150e-6, 0.0)
+    data["i(vctl)"] = np.where(data["v(fgb)"] > 0, 150e-6, 0.0)
     assert osc_restart.measure(data)["e_per_c_v"] > 19
 
 
 def test_single_burst_fails():
     print("checking that one burst is not enough")
     data = plot()
-    data["v(fg)"][data["time"] > 1e-6] = -0.2
+    data["v(fgb)"][data["time"] > 1e-6] = -0.2
     with pytest.raises(osc_restart.MeasureError):
         osc_restart.measure(data)
 
@@ -131,7 +136,7 @@ def test_short_gap_fails():
 def test_burst_inside_the_gap_fails():
     print("checking that a footer gate pulse inside the gap fails")
     data = plot()
-    data["v(fg)"][(data["time"] > 10e-6) & (data["time"] < 10.2e-6)] = 1.0
+    data["v(fgb)"][(data["time"] > 10e-6) & (data["time"] < 10.2e-6)] = 1.0
     with pytest.raises(osc_restart.MeasureError):
         osc_restart.measure(data)
 
@@ -139,7 +144,7 @@ def test_burst_inside_the_gap_fails():
 def test_missing_vector_fails():
     print("checking a raw file without the gate voltage")
     data = plot()
-    del data["v(fg)"]
+    del data["v(fgb)"]
     with pytest.raises(KeyError):
         osc_restart.measure(data)
 
@@ -192,3 +197,42 @@ def test_stress_with_unsaved_net_fails(tmp_path):
     write_netlist(tmp_path, "high other mid", "mid 0 mid")
     with pytest.raises(rawfile.RawError):
         osc_restart.stress(stress_plot(), str(tmp_path))
+
+
+FOOTER_LINE = "sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=48 ad=1 as=1"
+
+
+def footer_netlist(copy="L=0.15 W=480 nf=48"):
+    return (".subckt osc vin dp dn fgs fgb pg vss\n"
+            f"XM11 cs fgb vss vss {FOOTER_LINE}\n"
+            ".ends\n"
+            f"xfooter_on footer_on footer_gate 0 0 sky130_fd_pr__nfet_01v8_lvt {copy}\n"
+            f"xfooter_off footer_off 0 0 0 sky130_fd_pr__nfet_01v8_lvt {copy}\n")
+
+
+def operating_plot():
+    return {
+        "v(footer_on)": np.array([0.02]),
+        "i(vfooter_on)": np.array([-0.01]),
+        "i(vfooter_off)": np.array([-3e-8]),
+    }
+
+
+def test_footer_figures_from_the_copies():
+    print("checking the on-resistance and off current of the footer copies")
+    figures = osc_restart.footer_figures(operating_plot(), footer_netlist())
+    assert abs(figures["fgb_ron_ohm"] - 2.0) < 1e-6
+    assert abs(figures["fgb_off_ua"] - 0.03) < 1e-6
+
+
+def test_footer_copy_of_another_size_fails():
+    print("checking that a copy unlike M11 of osc fails")
+    with pytest.raises(osc_restart.MeasureError):
+        osc_restart.footer_figures(operating_plot(), footer_netlist("L=0.15 W=240 nf=24"))
+
+
+def test_missing_footer_copy_fails():
+    print("checking a netlist without the footer copies")
+    text = footer_netlist().split("xfooter_on")[0]
+    with pytest.raises(osc_restart.MeasureError):
+        osc_restart.footer_figures(operating_plot(), text)
