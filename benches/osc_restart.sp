@@ -40,13 +40,13 @@ xctl ckin clk pg cal fire neg fgs fgb ctl_vout 0 vin ctl
 xnbias sp sn neg vout 0 nbias
 
 * Copies of the burst footer M11 of osc, apart from the circuit, for its on-resistance with the gate at
-* 1.40 V and 20 mV across it, and its off current with the gate at VSS and the input voltage across it.
-* measure/osc_restart.py checks that their size matches M11.
+* 1.40 V and 20 mV across it, and its off current with the gate at VSS and the top of the input range,
+* 0.35 V, across it. measure/osc_restart.py checks that their size matches M11.
 vfooter_gate footer_gate 0 1.40
 vfooter_on footer_on 0 0.02
 xfooter_on footer_on footer_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-vfooter_off footer_off 0 {vdd}
+vfooter_off footer_off 0 0.35
 xfooter_off footer_off 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -247,7 +247,7 @@ def restart_fit(plot):
     """Burst envelope, stopped current, the control's own current and what each burst costs, from osc_restart."""
     figures = osc_restart.measure(plot)
     time = plot["time"]
-    found = osc_restart.bursts(time, plot["v(fg)"], plot["v(ckin)"])
+    found = osc_restart.bursts(time, plot["v(fgb)"], plot["v(ckin)"])
     decays = [decay_time(time, plot["v(dp)"], fall) for _, _, fall in found]
 
     # control current between bursts, over the quiet part of the long gap
@@ -377,8 +377,11 @@ def free_run_params(corner, vdd=None, name="free_run"):
     raw = corner.folder / f"{name}.raw"
     (corner.folder / "free_run.raw").replace(raw)
     plot = rawfile.read(raw)
+    # The model has one footer gate. The higher of the two gates stands for it: FGS on the
+    # pull-up until FGB, driven from VOUT, passes the input.
+    gate = np.maximum(plot["v(fgs)"], plot["v(fgb)"])
     return free_run_fit(plot["time"], plot["v(vin)"], plot["v(vout)"], -plot["i(vpump)"],
-                        plot["v(vin)"] * -plot["i(vin)"], plot["v(fg)"], plot["v(dp)"])
+                        plot["v(vin)"] * -plot["i(vin)"], gate, plot["v(dp)"])
 
 
 def fit_blocks(corner):

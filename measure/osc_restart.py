@@ -17,6 +17,7 @@ SETTLED_SPAN = 30e-9
 ENVELOPE_WINDOW = 9e-9
 STOP_GAP = 20e-6
 STOP_SPAN = 1e-6
+CONTROL_SPAN = 10e-6
 MIN_BURSTS = 2
 MIN_LENGTH = 20e-9
 
@@ -116,6 +117,7 @@ def measure(plot):
     stop_current = mean(time, -plot["i(vin)"], gap_start, gap_stop)
     negative = mean(time, plot["v(neg)"], gap_start, gap_stop)
     start_gate = mean(time, plot["v(fgs)"], gap_start, gap_stop)
+    idle_control = mean(time, control, gap_stop - CONTROL_SPAN, gap_stop)
     refreshed = np.interp(found[-1][2] + 50e-9, time, plot["v(neg)"])
 
     last = (time >= found[-1][2] - 2 * SETTLED_SPAN) & (time < found[-1][2])
@@ -136,6 +138,7 @@ def measure(plot):
         "neg_v": negative,
         "fgs_stop_v": start_gate,
         "fgb_charge_pc": np.mean(gate_charges) * 1e12,
+        "i_ctl_ua": idle_control * 1e6,
         "neg_refresh_v": refreshed,
         "freq_mhz": frequency / 1e6,
         "sec_peak_v": max(peaks),

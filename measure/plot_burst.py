@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of bursts in regulation: VOUT, FG, CLK and the input current"""
+"""Plot of bursts in regulation: VOUT, FGB, CLK and the input current"""
 
 import argparse
 import os
@@ -48,7 +48,7 @@ def main(argv=None):
         plot = rawfile.read(options.raw)
         time = rawfile.vector(plot, "time")
         vout = rawfile.vector(plot, "v(vout)")
-        gate = rawfile.vector(plot, f"v({options.dut}.fg)")
+        gate = rawfile.vector(plot, f"v({options.dut}.fgb)")
         clock = rawfile.vector(plot, f"v({options.dut}.clk)")
         current = -rawfile.vector(plot, "i(vteg)")
         done = rawfile.vector(plot, f"v({options.dut}.done)")
@@ -67,7 +67,7 @@ def main(argv=None):
     keep = (time >= start) & (time <= end)
     traces = [
         ("VOUT (V)", vout),
-        ("FG (V)", gate),
+        ("FGB (V)", gate),
         ("CLK (V)", clock),
         ("input current (mA)", current * 1e3),
     ]

@@ -21,7 +21,7 @@ def main():
     try:
         plot = rawfile.read(args.raw)
         time = np.abs(rawfile.vector(plot, "time"))
-        gate = rawfile.vector(plot, "v(xdut.fg)")
+        gate = rawfile.vector(plot, "v(xdut.fgb)")
     except rawfile.RawError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1

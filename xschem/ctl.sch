@@ -16,23 +16,23 @@ C {devices/opin.sym} -600 -490 0 0 {name=p8 lab=FGB}
 C {devices/iopin.sym} -600 -460 0 0 {name=p9 lab=VOUT}
 C {devices/iopin.sym} -600 -430 0 0 {name=p10 lab=VSS}
 C {devices/iopin.sym} -600 -400 0 0 {name=p11 lab=VIN}
-T {Clock buffer: W=2u/1u then 4u/2u, drives the comparator and the logic. It is the only stage that switches at the clock rate} -300 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=M1 W=2 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Clock buffer: W=0.84u/0.42u then 2u/1u, drives the comparator and the logic. It is the only stage that switches at the clock rate. At W=2u/1u then 4u/2u it took 0.29 uA from VOUT at tt with CLK unloaded, most of it through both devices of the first stage on the 2 ns edges of CKIN, and now 0.12 uA, with CLK edges of 0.55 ns into 30 fF} -300 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=M1 W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -730 0 1 {name=l1 lab=VOUT}
 C {devices/lab_pin.sym} -320 -700 0 0 {name=l2 lab=CKIN}
 C {devices/lab_pin.sym} -280 -670 0 1 {name=l3 lab=CKB}
 C {devices/lab_pin.sym} -280 -700 0 1 {name=l4 lab=VOUT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -600 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -600 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -630 0 1 {name=l5 lab=CKB}
 C {devices/lab_pin.sym} -320 -600 0 0 {name=l6 lab=CKIN}
 C {devices/lab_pin.sym} -280 -570 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -280 -600 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -700 0 0 {name=M3 W=4 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -700 0 0 {name=M3 W=2 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -730 0 1 {name=l9 lab=VOUT}
 C {devices/lab_pin.sym} -120 -700 0 0 {name=l10 lab=CKB}
 C {devices/lab_pin.sym} -80 -670 0 1 {name=l11 lab=CLK}
 C {devices/lab_pin.sym} -80 -700 0 1 {name=l12 lab=VOUT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -600 0 0 {name=M4 W=2 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -600 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -630 0 1 {name=l13 lab=CLK}
 C {devices/lab_pin.sym} -120 -600 0 0 {name=l14 lab=CKB}
 C {devices/lab_pin.sym} -80 -570 0 1 {name=l15 lab=VSS}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1320 -630 0 1 {name=l53 lab=REQ}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l54 lab=NQ}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l56 lab=VSS}
-T {Rising-edge delay CLKD: three W=0.42u L=8u PMOS in series, then the switch M7, charge DLY and 12u x 12u past the trip of M12 and M13 in at least 135 ns at ff_hot. M7 and the reset M11 take NQ, so DLY charges only while a burst is requested and resets as soon as CLK or FIRE falls. The switch sits next to DLY because the inner nodes of the chain, left floating, were pumped far below VSS by each reset} -300 -560 0 0 0.2 0.2 {}
+T {Rising-edge delay CLKD: three W=0.42u L=8u PMOS in series, then the switch M7, charge DLY and 12u x 12u past the trip of M12 and M13 in at least 135 ns at ff_hot. M7 and the reset M11 take NQ, so DLY charges only while a burst is requested and resets as soon as CLK or FIRE falls. The switch sits next to DLY because the inner nodes of the chain, left floating, were pumped far below VSS by each reset. Recharged at every clock, C1 was part of the 0.68 to 0.75 uA that ctl took between bursts. The delay now takes 3 nA from VOUT between bursts at tt (ctl_idle)} -300 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -480 0 0 {name=M7 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -510 0 1 {name=l57 lab=D3}
 C {devices/lab_pin.sym} -320 -480 0 0 {name=l58 lab=NQ}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l115 lab=N4}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l116 lab=NB}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l118 lab=VSS}
-T {C8 to C11, 6u x 6u: hold the inner nodes of the NAND stacks and NB against the kick of a switching gate, which took N1 0.3 V below VSS and NB 0.12 V above VOUT} 500 -400 0 0 0.2 0.2 {}
+T {C8 to C11, 6u x 6u: hold the inner nodes of the NAND stacks and NB against the kick of a switching gate, which took N1 0.3 V below VSS and NB 0.12 V above VOUT. Between bursts N1 and N2 stay at VSS, and the burst gate with C8 and C9 takes 6 nA from VOUT at tt, the run gate with C10 and C11 12 nA (ctl_idle)} 500 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -330 0 0 {name=C8 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -360 0 0 {name=l119 lab=N1}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l120 lab=VSS}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 660 -300 0 0 {name=l124 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -330 0 0 {name=C11 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -360 0 0 {name=l125 lab=NB}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l126 lab=VSS}
-T {Burst footer driver from VOUT: M68, M69 W=4u/2u, then M70, M71 W=16u/8u for edges of about 1 ns into the 1 pF of M11 in osc. FGB follows RUN, so it is at VOUT through the free run and in every burst. M70 is a regular PMOS because it holds its drain at VSS between bursts, at 1 nA/um less leakage from VOUT than lvt} 300 -260 0 0 0.2 0.2 {}
+T {Burst footer driver from VOUT: M68, M69 W=4u/2u, then M70 W=12u L=0.15u and M71 W=4u for edges of 1.1 ns up and 0.75 ns down into the 1 pF of M11 in osc (top run at tt). FGB follows RUN, so it is at VOUT through the free run and in every burst. M70 is a regular PMOS because it holds its drain at VSS between bursts, at 1 nA/um less leakage from VOUT than lvt} 300 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -160 0 0 {name=M68 W=4 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l127 lab=VOUT}
 C {devices/lab_pin.sym} 280 -160 0 0 {name=l128 lab=RUN}

@@ -5,21 +5,21 @@ V {}
 S {}
 E {}
 T {Negative bias pump} -400 -560 0 0 0.4 0.4 {}
-T {C1, C2 16u x 16u, 0.5 pF: cross-coupled stage driven by both secondaries, so NEG runs towards -2 x the secondary amplitude. With 1 pF the pump forced more current into D1 and D2 and cost 1 V per coulomb of the burst energy at tt} -100 -560 0 0 0.2 0.2 {}
+T {C1, C2 13u x 13u, 0.34 pF: cross-coupled stage driven by both secondaries, so NEG runs towards -2 x the secondary amplitude. NEG now carries only the start footer's gate, once at the stop, and the leakage of the FGS shifter in ctl, so these only refill the store over the gaps. At 16u x 16u they loaded the secondaries, and I_on at ss_cold from 0.25 V with VOUT at 1.45 V was 148.7 uA against 151.6 uA now. At 10u x 10u NEG reached only -0.18 V after the free run and four bursts of osc_restart there} -100 -560 0 0 0.2 0.2 {}
 T {M1, M2 W=10u L=0.15u nf=2: lvt switches from the flying nodes to NEG, bodies on NEG in a deep n-well} -100 -250 0 0 0.2 0.2 {}
 T {M3, M4 W=40u L=0.5u nf=8: lvt switches to VSS. A regular PMOS gave 5 uA/um at this gate drive and the flying nodes never reached VSS; L=0.5u keeps the stopped leakage from VSS into NEG near 1 nA at ff_hot} 300 -250 0 0 0.2 0.2 {}
 T {D1 to D4, 8 um2 each: n+ to substrate junctions that bound NEG near -0.6 V right after a burst, so VH - NEG stays under 1.8 V. Their current then sets how far NEG rises over a 20 us gap, to -0.34 V at ff_hot, where the footer still passes only about 1 uA. With half the area NEG reached -0.69 V in the stalled-clock run and M33 of ctl saw 1.95 V} -400 40 0 0 0.2 0.2 {}
-T {C3 to C12, 10 x 100u x 50u: 100 pF store, so one footer return (9 pF from VSS to NEG) moves NEG by about 50 mV} 300 -560 0 0 0.2 0.2 {}
+T {C3 to C12, 10 x 100u x 50u: 100 pF store. The start footer's gate, taken from VSS to NEG once at the stop, lifts NEG by about 25 mV. The size is set by the rise of NEG over a 20 us gap through D1 to D4, to -0.49 V at tt and to -0.36 V at ff_hot, where the stopped input current is 4.1 uA of its 5 uA} 300 -560 0 0 0.2 0.2 {}
 T {Deep n-wells of this cell are tied to VOUT} -400 -220 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -460 0 0 {name=p0 lab=SP}
 C {devices/ipin.sym} -400 -430 0 0 {name=p1 lab=SN}
 C {devices/iopin.sym} -400 -400 0 0 {name=p2 lab=NEG}
 C {devices/iopin.sym} -400 -370 0 0 {name=p3 lab=VOUT}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -460 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -460 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -490 0 0 {name=l1 lab=FA}
 C {devices/lab_pin.sym} -100 -430 0 0 {name=l2 lab=SN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -460 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -460 0 0 {name=C2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -490 0 0 {name=l3 lab=FB}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l4 lab=SP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -330 0 0 {name=M1 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

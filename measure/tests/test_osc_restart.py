@@ -34,7 +34,7 @@ def plot(growths=(10e-9, 30e-9), frequency=150e6, length=22e-6, ratios=(2.3, 2.3
         "v(vout)": np.full_like(time, 1.5),
         "i(vin)": np.where(running, -10e-3, -2e-6),
         "i(vpump)": np.where(running, -300e-6, 0.0),
-        "i(vctl)": np.zeros_like(time),
+        "i(vctl)": np.where(time > 11e-6, 2e-7, 0.0),
         "v(fgs)": np.where(time < 1.7e-6, -0.3, -0.2),
         osc_restart.FOOTER_DRIVER: np.where(running, 1e-5, 0.0),
     }
@@ -55,6 +55,7 @@ def test_figures_of_a_known_burst_train():
     assert abs(figures["freq_mhz"] - 150) < 2
     assert abs(figures["sec_peak_v"] - 0.575) < 0.01
     assert abs(figures["fgs_stop_v"] + 0.2) < 0.001
+    assert abs(figures["i_ctl_ua"] - 0.2) < 0.01
     # 10 uA for the 123 ns of each burst inside its clock period
     assert abs(figures["fgb_charge_pc"] - 1.23) < 0.02
 
