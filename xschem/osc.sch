@@ -7,7 +7,7 @@ E {}
 T {LC oscillator} -400 -560 0 0 0.4 0.4 {}
 T {W=2400u L=0.8u nf=240: L=0.8u for Vth near 0 and low gds, W to swing the primary close to VIN} 40 -420 0 0 0.2 0.2 {}
 T {M3 start footer, W=2400u L=0.8u nf=240: carries the cold start with FGS at VIN from the pull-up, then sits at NEG while PG is high. W=1200u cut the burst current to 227 uA at tt and, through the weaker secondary swing, left NEG at -0.17 V} 40 -220 0 0 0.2 0.2 {}
-T {M11 burst footer, nfet_01v8_lvt W=480u L=0.15u nf=48: 2.22 ohm with FGB at 1.40 V (2.31 ohm at ff_hot) and about 1 pF of gate, so a burst takes 1.19 to 1.47 pC from VOUT, the most at ff_hot with VOUT at 1.70 V. A wider device would pass the 1.5 pC budget there. lvt conducts from about 0.5 V of VOUT in the free run and passes 29 nA at ff_hot with FGB at VSS and 0.35 V across it} 340 -220 0 0 0.2 0.2 {}
+T {M11 burst footer, nfet_01v8_lvt W=480u L=0.15u nf=48: 2.22 ohm with FGB at 1.40 V (2.31 ohm at ff_hot) and about 1 pF of gate, so a burst takes 1.19 to 1.48 pC from VOUT, the most at ff_hot with VOUT at 1.70 V, and 1.52 pC there from a 0.35 V input. At W=460u I_on at VOUT = 1.45 V from 0.25 V fell from 151.6 uA to 149.0 uA at ss_cold, under its 150 uA floor, so W cannot shrink to buy margin on the charge. lvt conducts from about 0.5 V of VOUT in the free run and passes 33 nA at ff_hot with FGB at VSS and 0.35 V across it} 340 -220 0 0 0.2 0.2 {}
 T {8 x 50u x 50u: 40 pF across the tank, with the pair and the transformers sets about 152 MHz at tt} 620 -560 0 0 0.2 0.2 {}
 T {30u x 30u from DP to VSS: imbalance, turns the supply or footer step into a differential kick} 620 -160 0 0 0.2 0.2 {}
 T {W=400u L=0.35u nf=80: pull-up, open once PGH is above VIN. It works in weak inversion at 0.25 V and 0 C, and W sets the time for FGS to follow the input to about 1 us} -400 -120 0 0 0.2 0.2 {}

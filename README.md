@@ -8,8 +8,8 @@ weirboost is a step-up supply IP in SKY130 for a self-powered sensor chip. It ta
   VIN --+-- xfmr T1 -- DP   SP -- pump (dbl, dbl3) +-- VOUT --+-- cres 300 pF
         +-- xfmr T2 -- DN   SN --------------------+          +-- load, vdiv --> FB
         |               |                                     |
-       osc (native pair, footer gate FG)      nbias: SP, SN --> NEG (-0.5 V)
-        ^ FG                                                  |
+       osc (native pair, footers FGS, FGB)    nbias: SP, SN --> NEG (-0.5 V)
+        ^ FGS, FGB                                            |
        ctl <-- FIRE <--- cmp (drawn core) <-------- calsw <-- FB
         ^  ^  CLK <-- CKIN 4 MHz    ^ trim, DONE    ^ INN = VREF 0.6 V
         |  |                         v BELOW
@@ -19,7 +19,7 @@ weirboost is a step-up supply IP in SKY130 for a self-powered sensor chip. It ta
 
 ## Operation
 
-At cold start the pull-up inside `osc` holds the footer gate FG at VIN, and a small built-in imbalance turns the input step into a differential kick, so the tank starts without help from noise. The pump charges the reservoir, and once VOUT can drive logic, `ctl` takes FG to its run level. When VOUT passes the power-good trip, `pgd` raises PG and `ctl` stops the free run at once, taking FG to NEG, because the logic holds CAL high in reset. The search then runs with the comparator inputs shorted, and ends with CAL low and DONE high. In regulation the comparator samples the divided output against VREF on each rising clock edge, and when VOUT is below 1.45 V the oscillator runs for the rest of the high half of that clock period. The burst starts on FIRE, the comparator's decision of that edge, and never on the level that the latch holds from the edge before, which goes to the logic alone. Each burst takes the footer gate from NEG to VIN from the input and then to its run level, and returns it to NEG, which `nbias` pumps from both secondaries during every burst and holds near −0.5 V through the longest gap of regulation.
+The oscillator has two footers in parallel: a native start footer on FGS and a thin-oxide lvt burst footer on FGB. At cold start the pull-up inside `osc` holds FGS at VIN, and a small built-in imbalance turns the input step into a differential kick, so the tank starts without help from noise. The pump charges the reservoir, and once VOUT reaches about 0.5 V, `ctl` takes FGB to VOUT, so both footers carry the free run. When VOUT passes the power-good trip, `pgd` raises PG and `ctl` stops the free run at once, because the logic holds CAL high in reset. FGB and FGS go to VSS in the same step, and FGS then goes to NEG, where it stays while PG is high. The search then runs with the comparator inputs shorted, and ends with CAL low and DONE high. In regulation the comparator samples the divided output against VREF on each rising clock edge, and when VOUT is below 1.45 V the oscillator runs for the rest of the high half of that clock period. The burst starts on FIRE, the comparator's decision of that edge, and never on the level that the latch holds from the edge before, which goes to the logic alone. Each burst takes FGB from VSS to VOUT and back. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through the longest gap of regulation, so the start footer stays off.
 
 ## Results
 

@@ -52,6 +52,25 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Run 15, cross-coupled nbias with 1 pF flying capacitors and 16 um2 of junction clamp: -4.4 uA at ff_hot (current returned through the doubler), NEG -0.39 V at the end of the gap; 1.0 V per coulomb more burst energy at tt.
 - Run 16, flying capacitors 0.5 pF: -4.2 uA at ff_hot with NEG -0.364 V, -0.04 uA at tt with NEG -0.506 V, 0.00 uA at ss_cold (`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`). The budget is met at every corner.
 
+## Pump current while running from 0.25 V at VOUT = 1.45 V, at least 150 uA at every corner (the plan's floor)
+
+Unless stated, the run is `signoff sim signoff/weirboost.toml osc_restart --corner CORNER --at vdd=0.25 --at vreg=1.45 -j 1`, schematic.
+
+- Run 1, split footer, burst footer nfet_01v8_lvt W = 480 um L = 0.15 um with FGB at VOUT, start footer at NEG: 151.3 uA at tt, 148.7 uA at ss_cold, 44.4 uA at ff_hot.
+- Run 2, flying capacitors of nbias at 10 um x 10 um instead of 16 um x 16 um: 154.0 uA at ss_cold, but NEG reached only -0.18 V after the free run and the four bursts. Not kept.
+- Run 3, flying capacitors at 13 um x 13 um: 151.6 uA at ss_cold, with NEG at -0.34 V at the end of the gap.
+- Run 4, burst footer at W = 460 um to gain margin on its gate charge at ff_hot: 149.0 uA at ss_cold. Reverted to W = 480 um.
+- Run 5, the kept circuit (W = 480 um, 13 um x 13 um): 154.5 uA at tt, 151.6 uA at ss_cold, 46.1 uA at ff_hot.
+
+At ff_hot the burst footer is not the limit: it has 2.31 ohm with its gate at 1.45 V, so the common source sits about 30 mV above VSS at 14 mA, and the secondary swings 0.41 V. A wider footer would pass the gate charge budget of 1.5 pC, which it already nearly reaches there (1.47 pC at VOUT = 1.70 V). The doubler stages gain too little at ff_hot (see the review of the second whole circuit, Y3).
+
+## Burst footer gate charge, at most 1.5 pC a burst at every corner (the plan's budget)
+
+The run is `signoff sim signoff/weirboost.toml osc_restart --corner CORNER -j 1`, schematic, which holds VOUT at the corner's vreg and runs the row at 0.30 V and the corner's other inputs after it.
+
+- Run 1, burst footer W = 480 um: 1.33 pC at tt, 1.19 pC at ss_cold, 1.48 pC at ff_hot (VOUT 1.70 V), met at 0.30 V. At ff_hot from 0.35 V it takes 1.52 pC, over the budget.
+- Run 2, W = 460 um: 1.16 pC at ss_cold, but I_on from 0.25 V fell under its floor (see above). Reverted, and ff_hot was not rerun.
+
 ## Input energy per net coulomb at tt, 12 V target
 
 - Run 0, first cut: 17.6 V.
@@ -61,6 +80,8 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Run 16, cross-coupled nbias with 0.5 pF flying capacitors: 17.5 V.
 - Run 17, footer gate taken from VSS to VIN through a PMOS from VIN before M51 tops it up from VH: 16.8 V, with 5.8 pC a burst period from VOUT into ctl against 7.4 pC.
 - Run 19, with the junction clamp and the VH store doubled: 16.0 V (`signoff sim signoff/weirboost.toml osc_restart --corner tt -j 1`). In the top run the same circuit spends 13.3 V per coulomb of pump output over whole bursts (see the input power budget).
+- Split footer, the native start footer held at NEG and an lvt burst footer (W = 480 um) switched between VSS and VOUT: 14.65 V, with 1.33 pC a burst from VOUT into FGB (`signoff sim signoff/weirboost.toml osc_restart --corner tt -j 1`, schematic).
+- Clock buffer of ctl shrunk and the flying capacitors of nbias at 13 um x 13 um: 14.39 V (same command).
 
 ## Oscillation frequency at ff_hot, 120 to 160 MHz target
 
@@ -76,6 +97,8 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Footer gate charged from VIN to 0.27 V before VH tops it up, NEG shifter kept on its side in the free run: 134.8 uW. Steady bursts 124.0 uW, burst start 10.9 uW, stopped tank -0.04 uW, runts 0; the footer gate takes 7.8 pC a burst from VOUT (22.0 uW) and the bursts cost 13.3 V per coulomb (`signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, schematic). The row is still missed; the steady burst must fall towards the 10.3 V per coulomb floor of the present pair.
 
 - Comparator core enlarged and its trim moved to the outputs for the trimmed offset, then drawn and simulated from its extracted netlist, no change in the burst chain: 157.3 uW, with steady bursts of 141.3 uW at 13.4 V per coulomb and 7.9 pC of footer gate charge a burst (the whole `signoff run` of `.ci/run` on 2026-12-23, commit fc4a265, extracted comparator and schematic elsewhere). This change was made for the offset row and costs input power, because the comparator now takes about 1.3 uA from VOUT.
+
+- Split footer, as in the energy per coulomb above, with the clock buffer and nbias of before: 128.75 uW. Steady bursts 121.9 uW, burst start 6.5 uW, stopped tank -0.05 uW, runts 0, and the burst footer gate takes 1.25 pC a burst (4.4 uW). The bursts cost 13.46 V per coulomb (`signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`, extracted comparator core, other blocks schematic).
 
 ## Comparator offset after trim, at most 4 mV (the specification's row)
 

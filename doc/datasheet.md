@@ -10,8 +10,8 @@ The clock is boosted passively. A cross-coupled LC oscillator in native NMOS run
   VIN --+-- xfmr T1 -- DP   SP -- pump (dbl, dbl, dbl3) --+-- VOUT --+-- cres 300 pF
         +-- xfmr T2 -- DN   SN ---------------------------+          +-- load, vdiv --> FB
         |               |                                            |
-       osc (native pair, footer gate FG)      nbias: SP, SN --> NEG (-0.5 V)
-        ^ FG                                                         |
+       osc (native pair, footers FGS, FGB)    nbias: SP, SN --> NEG (-0.5 V)
+        ^ FGS, FGB                                                   |
        ctl <-- FIRE <--- cmp (drawn core) <--------------- calsw <-- FB
         ^  ^  CLK <-- CKIN 4 MHz    ^ trim, DONE           ^ INN = VREF 0.6 V
         |  |                        v BELOW
@@ -35,26 +35,26 @@ The package carries two transformers (primary 8.5 nH, secondary 80 nH, k = 0.75,
 
 | Mode | Entered when | What runs |
 |---|---|---|
-| Cold start (free run) | the input appears with every node at 0 V | the oscillator runs without a break, first on the start footer with its gate pulled to VIN, then at the run level that `ctl` drives from VOUT |
-| Calibration | VOUT passes the power-good trip | the oscillator stops at once, because the logic holds CAL high in reset, and `trim_sar` searches the comparator trim with the inputs shorted to VREF for 11 clocks |
+| Cold start (free run) | the input appears with every node at 0 V | the oscillator runs without a break, first on the start footer with its gate pulled to VIN, then also on the burst footer, whose gate `ctl` drives to VOUT once VOUT reaches about 0.5 V |
+| Calibration | VOUT passes the power-good trip | the oscillator stops at once, because the logic holds CAL high in reset and both footer gates go to VSS in the same step, and `trim_sar` searches the comparator trim with the inputs shorted to VREF for 11 clocks |
 | Regulation | DONE rises | on each rising clock edge the comparator samples FB (12/29 of VOUT) against VREF, and when VOUT lies below 1.45 V the oscillator runs for the rest of the high half of that clock period |
 | Stalled clock | CKIN stops | a clock stopped high ends the burst once CLKD rises, and one stopped low starts none |
 | Restart | VOUT falls below the power-good falling trip | PG falls, the free run resumes, and a fresh search follows the next rise |
 
-A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. Each burst takes the footer gate from NEG to VIN from the input, tops it up to its run level from VOUT, and returns it to VSS before NEG. `nbias` pumps NEG from both secondaries during every burst and holds it near −0.5 V through a 20 µs gap, so the stopped native footer passes nanoamperes at tt and ss_cold and about 4 µA at ff_hot.
+A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. The oscillator has two footers in parallel. The native start footer carries the cold start with its gate FGS on a pull-up from VIN. At the power-good trip FGS is dumped into VSS in the same step that stops the burst footer, then taken to NEG, and it stays there while PG is high. In regulation only the burst footer switches: `ctl` takes its gate FGB from VSS to VOUT for each burst with an inverter supplied from VOUT, at about 1.2 to 1.5 pC a burst. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through a 20 µs gap, so the stopped start footer passes nanoamperes at tt and ss_cold and about 4 µA at ff_hot.
 
 ## Blocks
 
 | Block | Form | Contents |
 |---|---|---|
-| `osc` | xschem | native cross-coupled pair W = 2400 µm L = 0.8 µm, native footer of the same size, 40 pF of MIM across the tank, PG-controlled pull-up from VIN to FG with a blocking diode |
+| `osc` | xschem | native cross-coupled pair W = 2400 µm L = 0.8 µm, native start footer of the same size on FGS, nfet_01v8_lvt burst footer W = 480 µm L = 0.15 µm on FGB, 40 pF of MIM across the tank, PG-controlled pull-up from VIN to FGS with a blocking diode |
 | `xfmr` | SPICE | package transformer with bond wires and pads |
 | `dbl` | xschem | cross-coupled doubler stage, NMOS W = 60 µm and PMOS W = 120 µm (L = 0.35 µm), 1.8 pF flying capacitors |
 | `dbl3` | xschem | last doubler stage, as `dbl` with each flying capacitor two 3.6 pF MIM in series, whose middle node is tied to the stage input through 1.6 MΩ |
 | `pump` | SPICE | two `dbl` stages and `dbl3` |
 | `cres` | xschem | 300 pF of MIM |
-| `nbias` | xschem | cross-coupled negative pump driven by SP and SN, 0.5 pF flying capacitors, 50 pF store, NEG bounded by four n+ junctions |
-| `ctl` | xschem | clock buffer, rising-edge delay CLKD (about 400 ns at tt, designed for 150 ns), burst gate on FIRE, footer driver between NEG and VH (VOUT less a diode, 25 pF), footer gate precharge from VIN |
+| `nbias` | xschem | cross-coupled negative pump driven by SP and SN, 0.34 pF flying capacitors, 100 pF store, NEG bounded by four n+ junctions |
+| `ctl` | xschem | clock buffer, rising-edge delay CLKD that charges only while a burst is requested (about 400 ns at tt, designed for 150 ns), burst gate on FIRE, burst footer driver from VOUT, start footer dump into VSS and level shifter between NEG and VH (VOUT less a diode, 10 pF) |
 | `pgd` | xschem | inverter-threshold detector with hysteresis, about 0.15 µA at 1.5 V |
 | `vdiv` | xschem | 29 segments of res_xhigh_po with MIM across each side |
 | `calsw` | xschem | FB switch and input short for calibration |

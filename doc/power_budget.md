@@ -4,7 +4,7 @@ The input power of weirboost in steady regulation is split here item by item, fr
 
 ## How the items are taken
 
-The window runs over whole burst periods, from the start of the first full burst after the loop reaches its trip to the start of the last one. A footer gate (FG) pulse above 0.4 V marks a burst. The threshold lies below the run level at every corner (0.8 to 1.0 V) and above the 0.3 V ringing that follows the end of a burst. Each burst interval starts 20 ns before the pulse, because the gate leaves NEG and charges to VIN before it crosses the threshold, and ends 50 ns after it, when the tank has rung down. A rise less than 10 ns after a pulse ends is ringing and joins that pulse. A pulse shorter than half a burst (62.5 ns) is a runt. The items are:
+The window runs over whole burst periods, from the start of the first full burst after the loop reaches its trip to the start of the last one. A pulse of the burst footer gate (FGB) above 0.4 V marks a burst. The threshold lies well below VOUT, the level of FGB in a burst, and above the ringing that follows the end of a burst. Each burst interval starts 20 ns before the pulse and ends 50 ns after it, when the tank has rung down. A rise less than 10 ns after a pulse ends is ringing and joins that pulse. A pulse shorter than half a burst (62.5 ns) is a runt. The items are:
 
 | Item | Figure | What it holds |
 |---|---|---|
@@ -14,37 +14,37 @@ The window runs over whole burst periods, from the start of the first full burst
 | Stopped tank | `pb_stopped_uw` | everything outside the burst intervals, which is the footer leakage and the doubler's backflow |
 | Sum | `pb_sum_uw` | the four items above, to be compared with `pin_avg_uw` |
 
-The energy of the bursts is also shared by the charge it delivers. The pump output is the current of the two PMOS devices of the last doubler stage, and the footer gate charge from VOUT is the current of M51 in `ctl`, which tops the gate up from VH. VH is fed from VOUT through M26, so that charge is paid at the same input energy per coulomb as the load.
+The energy of the bursts is also shared by the charge it delivers. The pump output is the current of the two PMOS devices of the last doubler stage, and the footer gate charge from VOUT is the drain current of M70 in `ctl`, the output PMOS of the FGB driver, which runs from VOUT. That charge is paid at the same input energy per coulomb as the load.
 
 | Share | Figure | What it holds |
 |---|---|---|
-| Footer gate charge | `pb_gate_uw` | burst energy times the M51 charge over the pump charge |
+| Footer gate charge | `pb_gate_uw` | burst energy times the M70 charge over the pump charge |
 | VOUT-side load | `pb_load_uw` | the remainder: the 5 uA load, 1 MOhm, the divider, comparator, clock, PG and ripple |
 
 ## Result at tt
 
-The present circuit, with the drawn comparator core simulated from its extracted netlist, was measured in the whole `signoff run` that `.ci/run` made on 2026-12-23 (commit fc4a265, top run `tt_iload_5u`). The same circuit before the comparator grew (commit 3d4fc7f, schematic comparator) is given beside it, from `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1`.
+The present circuit has the split footer: the native start footer held at NEG after the free run, and an lvt burst footer whose gate `ctl` drives from VOUT. It was measured with `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1` (drawn comparator core from its extracted netlist, other blocks schematic). The circuit before it, with one native footer cycled from NEG to VH at every burst, is given beside it from the whole `signoff run` that `.ci/run` made at commit c03ed44, and the same command on that commit gives the same figures.
 
-| Item | Present circuit | Commit 3d4fc7f |
+| Item | Split footer | Commit c03ed44 |
 |---|---|---|
-| Steady burst | 141.3 uW | 122.9 uW |
-| Burst start | 16.0 uW | 11.8 uW |
+| Steady burst | 117.7 uW | 143.3 uW |
+| Burst start | 6.4 uW | 13.9 uW |
 | Runts | 0 uW (no runt) | 0 uW (no runt) |
-| Stopped tank | -0.05 uW | -0.04 uW |
-| Sum | 157.2 uW | 134.7 uW |
-| `input_power` (`pin_avg_uw`) | 157.3 uW | 134.7 uW |
+| Stopped tank | -0.05 uW | -0.05 uW |
+| Sum | 124.1 uW | 157.1 uW |
+| `input_power` (`pin_avg_uw`) | 123.7 uW | 157.5 uW |
 
-| Share of the burst energy | Present circuit | Commit 3d4fc7f |
+| Share of the burst energy | Split footer | Commit c03ed44 |
 |---|---|---|
-| Footer gate charge | 27.6 uW (7.9 pC a burst) | 23.4 uW (8.3 pC a burst) |
-| VOUT-side load | 129.7 uW | 111.3 uW |
+| Footer gate charge | 4.3 uW (1.25 pC a burst) | 27.4 uW (7.9 pC a burst) |
+| VOUT-side load | 119.9 uW | 129.8 uW |
 
-The bursts cost 13.4 V of input energy per coulomb of pump output (13.3 V before). The sum agrees with `input_power` within 0.1 %. The 22.6 uW between the two columns follows the comparator's current from VOUT, which rose from about 0.25 uA to about 1.3 uA when the trim moved to the sense amplifier outputs and the regenerative pair and reset switches grew to hold the trimmed offset under 4 mV. In the same whole run, ss_cold at 0.3 V and 5 uA took 120.0 uW, and ff_hot at 0.3 V and 5 uA took 984 uW, because each burst delivers little charge there while costing far more per coulomb. The `input_power` row is judged at tt only.
+The bursts cost 13.1 V of input energy per coulomb of pump output (13.4 V before). The sum agrees with `input_power` within 0.4 %. The VOUT-side load fell by 9.9 uW because `ctl` no longer recharges its CLKD capacitor at every clock and its clock buffer is smaller, so it takes 0.16 uA from VOUT between bursts in `osc_restart` at tt against 0.68 to 0.75 uA before. The `input_power` row is judged at tt only.
 
 ## Reading the budget
 
-The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.3 V per coulomb, the VOUT-side load alone (about 8.4 uA) costs 111 uW. The design review puts the floor near 10.3 V per coulomb with the present pair, which would give about 87 uW for the load and 17 uW for the gate.
+The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.1 V per coulomb, the VOUT-side load alone (about 9.1 uA) costs 120 uW. The design review puts the floor near 10.3 V per coulomb with the present pair, which would give about 94 uW for the load and 3 uW for the gate.
 
-The footer gate charge is the second item. Its gate holds about 11 pF in inversion, and the part of the swing above VIN (about 0.7 V) must come from VOUT. That is 8.3 pC a burst against the design's 1.5 pC. A run level at VIN would meet it, but it cut the pump current while running to 138 uA and raised the energy per coulomb to 24.5 V at tt (`osc_restart`, scratch configuration), so the run level stays at VH.
+The footer gate charge is now a small item. The burst footer has about 1 pF of gate, and it takes 1.19 to 1.48 pC a burst from VOUT over the corners at 0.30 V (`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`), against the design's 1.5 pC.
 
 The stopped tank and the runts no longer count. Before NEG was held over the gaps, the stopped tank took 14.3 uW of 145.6 uW, and before each burst started on the decision of its own clock edge, the first whole circuit spent 240.7 uW.
