@@ -52,7 +52,7 @@ xfooter_off footer_off 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=48 ad='
 
 * currents for the figures, and every net of a kit device for the stress
 .save i(vin) i(vpump) i(vctl) i(vfooter_on) i(vfooter_off)
-.save @m.xctl.xm70.msky130_fd_pr__pfet_01v8[id]
+.save @m.xctl.xm70.msky130_fd_pr__pfet_01v8[id] @m.xctl.xm76.msky130_fd_pr__pfet_01v8_lvt[id]
 .save v(cal) v(ckin) v(clk) v(ctl_vout) v(dn) v(dp) v(fgb) v(fgs) v(fire)
 .save v(neg) v(pg) v(sn) v(sp) v(vin) v(vout) v(vpump_out)
 .save v(xctl.calb) v(xctl.ckb) v(xctl.d1) v(xctl.d2) v(xctl.d3) v(xctl.dly) v(xctl.dlyb)
