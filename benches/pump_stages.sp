@@ -52,23 +52,35 @@ xnbias_b sp_b sn_b neg_b vout_b 0 nbias
 .include $ROOT/spice/xfmr.spice
 .include $ROOT/spice/pump.spice
 
-* nodes and switch currents of both copies
+* nodes of both copies, and for each switch its channel current, bulk junction currents and threshold
 .save i(vpump_a) i(vin_a) v(vin_a) v(vout_a) v(sp_a) v(sn_a) v(dp_a) v(dn_a) v(fgb_a) v(neg_a) v(xosc_a.cs)
 .save v(xpump_a.v1) v(xpump_a.v2) v(xpump_a.xs1.fa) v(xpump_a.xs1.fb) v(xpump_a.xs2.fa) v(xpump_a.xs2.fb) v(xpump_a.xs3.fa) v(xpump_a.xs3.fb) v(xpump_a.xs3.ma) v(xpump_a.xs3.mb)
-.save @m.xpump_a.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xpump_a.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_a.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xpump_a.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xpump_a.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_a.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xpump_a.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xpump_a.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_a.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_a.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_a.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_a.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_a.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_a.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xpump_a.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]
+.save @m.xpump_a.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_a.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_a.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xpump_a.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xpump_a.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_a.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_a.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xpump_a.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xpump_a.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_a.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_a.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_a.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_a.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xpump_a.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]
+.save @m.xpump_a.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_a.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_a.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xpump_a.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xpump_a.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_a.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_a.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xpump_a.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xpump_a.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_a.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_a.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_a.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_a.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_a.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xpump_a.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]
+.save @m.xpump_a.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_a.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_a.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xpump_a.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xpump_a.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_a.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_a.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xpump_a.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
 .save i(vpump_b) i(vin_b) v(vin_b) v(vout_b) v(sp_b) v(sn_b) v(dp_b) v(dn_b) v(fgb_b) v(neg_b) v(xosc_b.cs)
 .save v(xpump_b.v1) v(xpump_b.v2) v(xpump_b.xs1.fa) v(xpump_b.xs1.fb) v(xpump_b.xs2.fa) v(xpump_b.xs2.fb) v(xpump_b.xs3.fa) v(xpump_b.xs3.fb) v(xpump_b.xs3.ma) v(xpump_b.xs3.mb)
-.save @m.xpump_b.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xpump_b.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_b.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xpump_b.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xpump_b.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_b.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xpump_b.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xpump_b.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_b.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_b.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_b.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_b.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_b.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_b.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xpump_b.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]
+.save @m.xpump_b.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_b.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_b.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xpump_b.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xpump_b.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_b.xs1.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_b.xs1.xm3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xpump_b.xs1.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xpump_b.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_b.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_b.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_b.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_b.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xpump_b.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]
+.save @m.xpump_b.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_b.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_b.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xpump_b.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xpump_b.xs2.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_b.xs2.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_b.xs2.xm3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xpump_b.xs2.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save @m.xpump_b.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump_b.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpump_b.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xpump_b.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_b.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[ibd] @m.xpump_b.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd] @m.xpump_b.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]
+.save @m.xpump_b.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_b.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xpump_b.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xpump_b.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs]
+.save @m.xpump_b.xs3.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_b.xs3.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xpump_b.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xpump_b.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
 
 .control
 set num_threads=1
