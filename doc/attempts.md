@@ -98,3 +98,25 @@ Unless stated, the run is `signoff sim signoff/weirboost.toml top --corner tt --
 - Trapezoidal damping `.option xmu = 0.45` in the bench: 413 s, with 182 points per gap period, but the input power moved from 134.7 uW to 146.7 uW, so it was rejected.
 - ctl and cmp on their own RC-filtered supplies, 1.37 kohm and 25 pF each: 507 s against 537 s for the circuit before it on the same machine that day, 92,508 points, gaps from 234 to 120 points per clock period (NAME fil_tt against base_tt).
 - The same filters at 10 pF: 486 s, 89,827 points, 122 points per gap period (NAME q_tt). The free run of cold start now holds 37 k points and the ten bursts of regulation about 28 k.
+
+## Pump output current at ff_hot from 0.25 V, at least 150 uA at VOUT = 1.45 V at every corner (the team's target)
+
+I_on is the pump's output current into VOUT held at 1.45 V during a burst of the two-footer oscillator (FGB at VOUT, FGS on NEG), from the `pump_stages` bench. Figures are ff_hot / tt / ss_cold at 0.25 V, or ff_hot alone where only one is given, and the gains are those of stages 1 / 2 / 3 at ff_hot with VOUT at 1.45 V. Unless stated, a run is a scratch copy of the `pump_stages` run folder with only the 1.45 V copy kept and the `dbl`, `dbl3` or `pump` cells replaced, run by ngspice outside signoff with signoff's header, schematic. Its base reproduces the bench to the last digit.
+
+- Run 0, stages as they were (NMOS W = 60 um, PMOS W = 120 um L = 0.35 um, 1.8 pF): 69.0 / 190.1 / 191.0 uA, gains 0.382 / 0.376 / 0.473 V, and 0.290 / 0.278 / 0.432 V with VOUT at 1.22 V (`signoff sim signoff/weirboost.toml pump_stages --corner C --at vdd=0.25 -j 1 --out build/signoff/ps1`, and `ps1_C` for tt and ss_cold). Reverse charge 78 / 84 / 109 fC a cycle with the gate on and 44 / 36 / 76 fC with it off, NMOS overdrive 0.04 V.
+- Run 0 with the old single-footer oscillator, FG at 0.6 V: 54.7 / 173.8 / 175.5 uA; at 0.85 V 70.3 / 194.2 / 198.3 uA; at 1.1 V 79.9 / 205.9 / 210.3 uA.
+- Both switches twice as wide: 31.6 / 162.5 / 182.3 uA; four times: -21.9 / 82.4 / 110.5 uA. The PMOS reversion grows faster than the forward charge.
+- NMOS W = 120 um alone: 67.4 / 190.3 / 192.4 uA. PMOS W = 240 um alone: 33.5 / 162.0 / 182.6 uA.
+- PMOS W = 80 um: 79.2 / 190.9 / 185.3 uA; W = 60 um: 81.4 / 185.7 / 176.7 uA; W = 40 um: 80.4 / 170.1 / 155.9 uA.
+- PMOS L = 0.5 um at W = 120 um: 69.7 / 173.2 / 159.7 uA; at W = 240 um: 37.6 / 152.7 / 158.4 uA.
+- NMOS L = 0.25 um: 68.6 uA; L = 0.5 um: 62.4 uA; L = 0.5 um at W = 120 um: 49.6 uA.
+- Flying capacitors 3.6 pF (stage 3 two 7.2 pF in series): 84.8 / 204.0 / 211.3 uA, with the secondary down from 0.437 V to 0.390 V peak at ff_hot.
+- Bodies: NMOS body on its gate 75.7 uA, on its own drain 54.6 uA, on VSS 53.9 uA; PMOS well on its gate 41.8 uA. NMOS body on VO: 81.7 / 214.0 / 213.4 uA (Vth 0.46 V against 0.52 V at ff_hot), and with PMOS W = 80 um 88.9 / 206.0 / 195.1 uA, but the well is forward-biased by the stage gain and the stopped leak from VOUT at 1.5 V into VIN at ff_hot rises from 7.7 uA to 17 uA (DC operating point of the pump alone with SP and SN at VSS), so it was not kept.
+- Gate drive of the NMOS of stages 1 and 2 from the flying nodes of the stage above (new ports on the stage): 39.4 / 189.3 / 192.7 uA, with 1949 fC a cycle reverting in stage 1, because the raised gate keeps the NMOS on while its flying node rises; stage 1 alone: 62.1 / 190.5 / 193.1 uA. Not kept.
+- Hold capacitors (ideal) from the outputs of stages 1 and 2 to VSS, 1, 3 and 10 pF: 76.5, 78.4 and 78.8 uA at ff_hot, 194.3, 194.0 and 193.6 uA at tt.
+- PMOS W = 80 um with flying capacitors 1.8, 2.7 and 3.6 pF, without and with 2 pF holds: 79.2 / 190.9 / 185.3, 85.3 / 195.2 / 187.7, 89.3 / 205.1 / 204.0, 94.7 / 210.2 / 206.5, 91.5 / 205.6 / 206.2 and 96.3 / 210.0 / 209.7 uA. The pump's efficiency (I_on times the output above VIN, over the power that it takes from the secondaries) stays at 0.64 to 0.67 at ff_hot, and the secondaries' power at 150 to 180 uW.
+- The same with stage 3 left at 1.8 pF under 2.7 pF or 3.6 pF stages: 85.5 / 190.3 / 189.7 and 79.8 / 177.3 / 184.5 uA; stage 3 then gains only 0.13 V and 0.06 V at tt and the lower stages revert.
+- A fourth stage (scratch only, not among the candidate mends): 72.3 uA at W = 120 um and 79.3 uA at W = 80 um.
+- Resistors (and resistors with 6 pF or 12 pF in series) from SP and SN to VSS in place of the pump: at most about 240 uW into the loads at ff_hot, at about 0.3 V peak, and 513 uW at tt. 150 uA at 1.45 V needs about 185 uW / eta from the secondaries, over 275 uW at eta = 0.67, so the row cannot be met at ff_hot by the stages alone (see Pump output current at ff_hot from 0.25 V below 150 uA).
+- Kept: PMOS W = 80 um, flying capacitors 2.7 pF, 1.8 pF MIM holds in `dbl`: 94.5 / 210.2 / 206.5 uA, gains 0.426 / 0.408 / 0.397 V, and 0.349 / 0.328 / 0.324 V at 1.22 V (`signoff sim signoff/weirboost.toml pump_stages --corner C --at vdd=0.25 -j 1 --out build/signoff/m1_C`, schematic, with the two-footer `osc.sch` of the footer work copied in). With the old oscillator at 0.6 V: 78.3 / 193.0 / 191.3 uA. Met at tt and ss_cold, missed at ff_hot.
+- Stress of the kept stages at 0.35 V and 1 uA: 1.9475 V at tt and 1.937 V at ss_cold, both XN of the comparator against VSS, against 1.931 V at both in the recorded run; the pump's worst pair is a stage-2 flying capacitor at 1.512 V and 1.533 V (1.555 V and 1.596 V before) (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/m1_top_C35`, in a copy of the branch with its own single-footer `osc.sch`, one run at a time, ranked by `python3 -m measure.stress_rank`). Burst energy at tt and 0.3 V: 15.51 V per coulomb against 16.14 V, I_on 313 uA (`osc_restart`, same copy).
