@@ -310,7 +310,11 @@ def main(argv=None):
             print(f"pb_{name} = {value:.4g}")
 
         # VOUT current of each block, and its share of the burst energy
-        currents = vout_current.block_currents(plot, dut, whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL)
+        start, end = whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL
+        currents = vout_current.block_currents(plot, dut, start, end)
+
+        # ctl without the burst footer's gate charge, which has its own budget
+        currents["ctl_own"] = currents["ctl"] - vout_current.mean(time, gate_current, start, end)
         for name, value in currents.items():
             print(f"iv_{name}_ua = {value * 1e6:.4g}")
             print(f"pb_{name}_uw = {budget['e_per_c_v'] * value * 1e6:.4g}")
