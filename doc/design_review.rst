@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). The changes that followed (FIRE, the comparator core on one schematic with its trim on the outputs, the new ``nbias`` and ``ctl``, the ``pgd`` trips and the drawn core) were read again by a fresh reader against the requirement and the plan (V1 to V5). The stacked last stage of the pump and the benches that judge the stall and the start from 0.25 V were read by another fresh reader, who worked the cases by hand and ran nothing (X1 to X3). That reading ran the trim search on two extracted samples at ff_hot and ss_cold and ``osc_restart`` at ss_cold with a 0.35 V input, and read the rest. Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who read only the requirement and the plan and worked concrete cases by hand. A second reading of the plan later added the cases S1 to S4. The first whole circuit was then read as netlists and waveforms, with the top run repeated at cases that the locked corners do not reach (W1 to W6), and one more reading checked the amended budgets against those cases (A1 to A5). The changes that followed (FIRE, the comparator core on one schematic with its trim on the outputs, the new ``nbias`` and ``ctl``, the ``pgd`` trips and the drawn core) were read again by a fresh reader against the requirement and the plan (V1 to V5). The stacked last stage of the pump and the benches that judge the stall and the start from 0.25 V were read by another fresh reader, who worked the cases by hand and ran nothing (X1 to X3). That reading ran the trim search on two extracted samples at ff_hot and ss_cold and ``osc_restart`` at ss_cold with a 0.35 V input, and read the rest. The second whole circuit was read as netlists and waveforms from its whole signoff run (Y1 to Y7), and the split footer and the internal-current budget that followed were checked by hand by one more fresh reader (Z1 to Z5). Each row gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. Where a covering bench does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,63 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - moderate
      - None yet. Judge VOUT in the band and the share of bursting periods near the end of ``top_start`` as well.
      - Listed as ``start_bench`` in ``signoff/pending``.
+   * - Y1
+     - The IP itself drew 3.1 uA from VOUT at tt, 0.3 V and 5 uA, against the plan's 1.2 uA: the drawn comparator 1.3 uA, ``ctl`` 0.68 to 0.75 uA between bursts, and the rest in the clock load, PG and the logic. At 13 uW a microampere that is about 40 uW of 157.5 uW.
+     - serious
+     - A zero-volt probe sits on the VOUT pin of every block in ``weirboost``, and the top run prints each block's current. CLKD charges only while a burst is requested and the clock buffer is smaller, so ``ctl`` takes 0.18 uA between bursts at tt. The comparator's current is cut where its offset allows.
+     - ``top`` rows ``ip_current``, ``cmp_current``, ``ctl_loop_current``, ``pgd_current`` and ``logic_current`` at tt, and ``iv_*`` figures at every corner; ``osc_restart`` row ``ctl_current``; ``ctl_idle`` splits ``ctl`` by group. Missed rows stand in ``signoff/pending``.
+   * - Y2
+     - The native footer's 11 pF gate was cycled from NEG to the run level at every burst, 7.9 pC a burst from VOUT (27.4 uW at tt), and no driver of that gate reaches 1.5 pC.
+     - serious
+     - Two footers. The native start footer (FGS) carries the cold start and sits at NEG once PG is high. A thin-oxide lvt burst footer (FGB, W = 480 um, L = 0.15 um) runs every burst with its gate driven from VSS to VOUT by an inverter in ``ctl``. NEG carries no charge per burst.
+     - ``osc_restart`` rows ``burst_footer_charge``, ``burst_footer_resistance`` and ``burst_footer_off`` at every corner; ``top`` prints ``pb_gate_pc``.
+   * - Y3
+     - From 0.25 V at ff_hot the circuit never regulated (VOUT 1.20 V after 46 us), because the three stages gained only 0.30, 0.29 and 0.41 V at the secondary's 0.42 V swing.
+     - serious
+     - The burst footer runs in the free run once VOUT can drive its gate. The doubler's PMOS is narrower (W = 80 um) and stages 1 and 2 have a 1.8 pF hold on their outputs. A bench prints each stage's gain, the reverse charge of its switches and I_on with VOUT held. The pump current at ff_hot from 0.25 V stays under its floor, because the tank gives at most about 240 uW into the secondaries there (failure note on the pump current at ff_hot).
+     - ``pump_stages`` at every corner; ``osc_restart`` row ``pump_on_025``; ``top_start`` row ``start_025``. Missed rows stand in ``signoff/pending``.
+   * - Y4
+     - Device stress had almost no margin at 0.35 V (1.925 to 1.931 V on XN of the comparator), 1.978 V at ss with low passives, and 2.169 V on M33 of ``ctl`` (RPN against NEG) under a stalled clock.
+     - serious
+     - The split footer takes the RPN-to-NEG span out of the burst path. The comparator kick and the stalled clock are left to the next change.
+     - Row ``stress_035``; ``budget_stress_target``, ``stall_035`` and ``crossings`` in ``signoff/pending``.
+   * - Y5
+     - The trim range of the extracted core is about half the specification's 45 mV.
+     - moderate
+     - None yet.
+     - ``budget_trim_step`` in ``signoff/pending``.
+   * - Y6
+     - Thirty fresh samples a corner on the extracted core stay within 2.0 to 3.2 mV after trim. Not a fault.
+     - none
+     - None needed.
+     - ``cmp_trim`` row ``offset_trimmed`` on the extracted core at every corner.
+   * - Y7
+     - The whole CI run took 50 minutes, half of it in trim samples of 1.2 to 1.5 minutes each.
+     - moderate
+     - None yet.
+     - ``top_runtime`` in ``signoff/pending``.
+   * - Z1
+     - A native pull-up on FGS that cannot open once FGS sits at NEG would leak 1 to 1.5 uA from VIN into NEG at ff_hot. Not a fault of the circuit: the pull-up is an lvt PMOS whose gate follows PG, behind a native blocking device.
+     - none
+     - None needed.
+     - ``osc_restart`` row ``osc_stop_current`` at every corner, taken at the end of a 20 us gap.
+   * - Z2
+     - The burst footer as a plain switch could swing the secondary higher than the native footer did at 0.35 V.
+     - serious
+     - The burst footer is sized for 2.5 ohm and no lower, and the stress rows at 0.35 V hold the effect.
+     - ``osc_restart`` row ``secondary_035`` (tt and ss_cold, 0.35 V); ``top`` row ``stress_035``.
+   * - Z3
+     - A slow FGS stop would let the start footer alone sustain the free run past the PG trip, and taking its 11 pF straight from VIN to NEG costs NEG about 5 pC.
+     - serious
+     - ``ctl`` dumps FGS into VSS through a VOUT-driven NMOS in the same step that takes FGB to VSS, and only then takes FGS to NEG.
+     - ``top`` rows ``pg_overshoot_tt``, ``pg_overshoot_ss_cold`` and ``pg_overshoot_ff_hot``, each held to the overshoot of the circuit with one native footer; ``osc_restart`` figure ``neg_v``.
+   * - Z4
+     - At 12 V per coulomb the input-power sum left no margin once the drivers' own stages and the stopped current are counted.
+     - serious
+     - The internal budget is 1.0 uA with the drivers' stages inside it, and the power table gives every item from the top run.
+     - ``doc/power_budget.md`` from the ``pb_*`` and ``iv_*`` figures; rows ``input_power`` and ``burst_energy``, missed and listed in ``signoff/pending``.
+   * - Z5
+     - From 0.25 V at ff_hot the time budget overruns (16 to 19 us) unless the burst footer conducts from about 0.5 V of VOUT and I_on reaches 150 uA.
+     - serious
+     - The burst footer is lvt, and ``ctl`` drives FGB from VOUT in the free run once VOUT can drive its inverter.
+     - ``top_start`` row ``start_025`` at tt and ff_hot; ``osc_restart`` row ``pump_on_025``. Missed rows stand in ``signoff/pending``.
