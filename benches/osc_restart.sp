@@ -52,11 +52,11 @@ xfooter_off footer_off 0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=48 ad='
 
 * currents for the figures, and every net of a kit device for the stress
 .save i(vin) i(vpump) i(vctl) i(vfooter_on) i(vfooter_off)
-.save @m.xctl.xm70.msky130_fd_pr__pfet_01v8[id] @m.xctl.xm76.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xctl.xm70.msky130_fd_pr__pfet_01v8[id]
 .save v(cal) v(ckin) v(clk) v(ctl_vout) v(dn) v(dp) v(fgb) v(fgs) v(fire)
 .save v(neg) v(pg) v(sn) v(sp) v(vin) v(vout) v(vpump_out)
 .save v(xctl.calb) v(xctl.ckb) v(xctl.d1) v(xctl.d2) v(xctl.d3) v(xctl.dly) v(xctl.dlyb)
-.save v(xctl.fgn) v(xctl.hn) v(xctl.n1) v(xctl.n2) v(xctl.n3) v(xctl.n4) v(xctl.nb) v(xctl.nq) v(xctl.nr1)
+.save v(xctl.fgn) v(xctl.n1) v(xctl.n2) v(xctl.n3) v(xctl.n4) v(xctl.nb) v(xctl.nq) v(xctl.nr1)
 .save v(xctl.pd) v(xctl.pgb) v(xctl.pgv) v(xctl.rc) v(xctl.rcb) v(xctl.req) v(xctl.rnl) v(xctl.rp)
 .save v(xctl.rpd) v(xctl.rpn) v(xctl.run) v(xctl.vh) v(xctl.x1)
 .save v(xnbias.fa) v(xnbias.fb) v(xosc.cs) v(xosc.pgb) v(xosc.pgh) v(xosc.pm) v(xosc.pu)

@@ -17,7 +17,7 @@ GROUPS = {
     "gate": "M14 M15 M17 M18 M19 M20 M64 M65",
     "delay": "M7 M8 M9 M10 M11 M12 M13",
     "run": "M16 M66 M21 M67 M22 M23 M24 M25",
-    "driver": "M68 M69 M70 M71 M76 M77",
+    "driver": "M68 M69 M70 M71",
     "pg": "M72 M73 M74 M75",
     "vh": "M26",
 }

@@ -9,7 +9,7 @@ import numpy as np
 from measure import rawfile, spicenet, tank, top
 
 FG_THRESHOLD = 0.1
-FOOTER_DRIVERS = ("i(@m.xctl.xm70.msky130_fd_pr__pfet_01v8[id])", "i(@m.xctl.xm76.msky130_fd_pr__pfet_01v8_lvt[id])")
+FOOTER_DRIVER = "i(@m.xctl.xm70.msky130_fd_pr__pfet_01v8[id])"
 FOOTER_COPIES = ("xfooter_on", "xfooter_off")
 CLOCK_THRESHOLD = 0.75
 PERIOD = 250e-9
@@ -85,8 +85,8 @@ def measure(plot):
     input_power = plot["v(vin)"] * -plot["i(vin)"]
     pump = -plot["i(vpump)"]
     control = plot["i(vctl)"]
-    # burst footer gate charge through the two driver PMOS from VOUT
-    driver = sum(plot[name] for name in FOOTER_DRIVERS)
+    # burst footer gate charge through the driver PMOS from VOUT
+    driver = plot[FOOTER_DRIVER]
 
     grid, envelope = tank.envelope(time, drain, ENVELOPE_WINDOW)
     secondary_grid, secondary = tank.envelope(time, (plot["v(sp)"] - plot["v(sn)"]) / 2, ENVELOPE_WINDOW)

@@ -23,7 +23,7 @@ HALF_BURST = 62.5e-9
 RING_DOWN = 50e-9
 PRE_ROLL = 20e-9
 SETTLED_SPAN = 40e-9
-GATE_CURRENTS = ("i(@m.{dut}.xctl.xm70.msky130_fd_pr__pfet_01v8[id])", "i(@m.{dut}.xctl.xm76.msky130_fd_pr__pfet_01v8_lvt[id])")
+GATE_CURRENT = "i(@m.{dut}.xctl.xm70.msky130_fd_pr__pfet_01v8[id])"
 PUMP_CURRENTS = ("i(@m.{dut}.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id])",
                  "i(@m.{dut}.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id])")
 
@@ -282,7 +282,7 @@ def main(argv=None):
         print(f"runts = {len(short)}")
 
         # power budget over the same whole burst periods
-        gate_current = sum(rawfile.vector(plot, name.format(dut=dut)) for name in GATE_CURRENTS)
+        gate_current = rawfile.vector(plot, GATE_CURRENT.format(dut=dut))
         pump = sum(rawfile.vector(plot, name.format(dut=dut)) for name in PUMP_CURRENTS)
         whole = [p for p in pulses if p[0] >= t_loop and p[1] - p[0] >= HALF_BURST]
         if len(whole) < 2:

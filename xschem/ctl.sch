@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 660 -300 0 0 {name=l124 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -330 0 0 {name=C11 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -360 0 0 {name=l125 lab=NB}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l126 lab=VSS}
-T {Burst footer driver from VOUT: M68, M69 W=4u/2u, then M70 W=12u L=0.15u and M71 W=4u for edges of 1.1 ns up and 0.75 ns down into the 1 pF of M11 in osc (top run at tt). FGB follows RUN, so it is at VOUT through the free run and in every burst. M70 is a regular PMOS because it holds its drain at VSS between bursts, at 1 nA/um less leakage from VOUT than lvt. The lvt helper M76 (W=4u L=0.35u), fed through M77 (lvt W=8u L=0.35u) only while PG is low, lets FGB follow VOUT from about 0.5 V in the free run: half of VOUT at 0.53 / 0.66 / 0.44 V of VOUT (tt / ss_cold / ff_hot) on a 1.1 V/us ramp, against 0.66 / 0.79 / 0.51 V with M70 alone. Fed from VOUT directly, M76 leaked 0.07 pC a burst period into the gate charge at ff_hot} 300 -260 0 0 0.2 0.2 {}
+T {Burst footer driver from VOUT: M68, M69 W=4u/2u, then M70 W=12u L=0.15u and M71 W=4u for edges of 1.1 ns up and 0.75 ns down into the 1 pF of M11 in osc (top run at tt). FGB follows RUN, so it is at VOUT through the free run and in every burst. M70 is a regular PMOS because it holds its drain at VSS between bursts, at 1 nA/um less leakage from VOUT than lvt. It lets FGB follow VOUT only from about 0.66 / 0.79 / 0.51 V of VOUT (tt / ss_cold / ff_hot). An lvt helper beside it followed from about 0.5 V, but took the gate charge at ff_hot over 1.5 pC a burst, so it was not kept} 300 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -160 0 0 {name=M68 W=4 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l127 lab=VOUT}
 C {devices/lab_pin.sym} 280 -160 0 0 {name=l128 lab=RUN}
@@ -344,13 +344,3 @@ C {devices/lab_pin.sym} 880 900 0 0 {name=l242 lab=PGV}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l243 lab=VSS}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l244 lab=VSS}
 T {VIN is kept as a port of the block, and no device of this cell connects to it} -600 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -160 0 0 {name=M76 W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 670 -190 0 1 {name=l245 lab=HN}
-C {devices/lab_pin.sym} 630 -160 0 0 {name=l246 lab=FGN}
-C {devices/lab_pin.sym} 670 -130 0 1 {name=l247 lab=FGB}
-C {devices/lab_pin.sym} 670 -160 0 1 {name=l248 lab=VOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -460 0 0 {name=M77 W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 870 -490 0 1 {name=l249 lab=VOUT}
-C {devices/lab_pin.sym} 830 -460 0 0 {name=l250 lab=PGV}
-C {devices/lab_pin.sym} 870 -430 0 1 {name=l251 lab=HN}
-C {devices/lab_pin.sym} 870 -460 0 1 {name=l252 lab=VOUT}

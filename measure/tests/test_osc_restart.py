@@ -36,8 +36,7 @@ def plot(growths=(10e-9, 30e-9), frequency=150e6, length=22e-6, ratios=(2.3, 2.3
         "i(vpump)": np.where(running, -300e-6, 0.0),
         "i(vctl)": np.where(time > 11e-6, 2e-7, 0.0),
         "v(fgs)": np.where(time < 1.7e-6, -0.3, -0.2),
-        osc_restart.FOOTER_DRIVERS[0]: np.where(running, 8e-6, 0.0),
-        osc_restart.FOOTER_DRIVERS[1]: np.where(running, 2e-6, 0.0),
+        osc_restart.FOOTER_DRIVER: np.where(running, 1e-5, 0.0),
     }
 
 

@@ -70,6 +70,8 @@ The run is `signoff sim signoff/weirboost.toml osc_restart --corner CORNER -j 1`
 
 - Run 1, burst footer W = 480 um: 1.33 pC at tt, 1.19 pC at ss_cold, 1.48 pC at ff_hot (VOUT 1.70 V), met at 0.30 V. At ff_hot from 0.35 V it takes 1.52 pC, over the budget.
 - Run 2, W = 460 um: 1.16 pC at ss_cold, but I_on from 0.25 V fell under its floor (see above). Reverted, and ff_hot was not rerun.
+- Run 3, an lvt helper beside the output PMOS of the FGB driver, so that FGB follows VOUT from about 0.5 V in the free run: 1.58 pC at ff_hot. Not kept.
+- Run 4, the same helper fed through a switch that is on only while PG is low: 1.54 pC at ff_hot. Not kept.
 
 ## Input energy per net coulomb at tt, 12 V target
 
