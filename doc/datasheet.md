@@ -41,7 +41,7 @@ The package carries two transformers (primary 8.5 nH, secondary 80 nH, k = 0.75,
 | Stalled clock | CKIN stops | a clock stopped high ends the burst once CLKD rises, and one stopped low starts none |
 | Restart | VOUT falls below the power-good falling trip | PG falls, the free run resumes, and a fresh search follows the next rise |
 
-A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. The oscillator has two footers in parallel. The native start footer carries the cold start with its gate FGS on a pull-up from VIN. At the power-good trip FGS is dumped into VSS in the same step that stops the burst footer, then taken to NEG, and it stays there while PG is high. In regulation only the burst footer switches: `ctl` takes its gate FGB from VSS to VOUT for each burst with an inverter supplied from VOUT, at about 1.2 to 1.5 pC a burst. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through a 20 µs gap, so the stopped start footer passes nanoamperes at tt and ss_cold and about 4 µA at ff_hot.
+A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. The oscillator has two footers in parallel. The native start footer carries the cold start with its gate FGS on a pull-up from VIN. At the power-good trip FGS is dumped into VSS in the same step that stops the burst footer, then taken to NEG, and it stays there while PG is high. In regulation only the burst footer switches: `ctl` takes its gate FGB from VSS to VOUT for each burst with an inverter supplied from VOUT, at 1.19 to 1.48 pC a burst over the corners at a 0.30 V input. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through a 20 µs gap, so the stopped start footer passes nanoamperes at tt and ss_cold and about 4 µA at ff_hot.
 
 ## Blocks
 
