@@ -7,8 +7,8 @@ E {}
 T {Last doubler stage with stacked flying capacitors} -400 -400 0 0 0.4 0.4 {}
 T {W=60u L=0.15u nf=12: switch resistance well below that of the flying capacitor at 150 MHz, which takes the input energy per coulomb from 14 V to 12 V; body on VI in its deep n-well. At ff_hot from 0.25 V this lvt bin has Vth 0.52 V and conducts at about 0.04 V of overdrive (pump_stages), but W=120u gave 67 uA against 69 uA, because its gate loads the other flying node, and L=0.5u 62 uA. Body on VO lowers Vth by 0.06 V and gave 82 uA, but it forward-biases the well by the stage gain and raised the stopped leak from VOUT at ff_hot from 7.7 to 17 uA, so the body stays on VI} -120 -340 0 0 0.2 0.2 {}
 T {W=80u L=0.35u nf=16: L for the gate swing; well on VO. The lvt PMOS has |Vth| near 0.13 V at ff_hot and reverts charge from VO into the falling flying node while its gate still sits low: at W=120u that was 80 to 110 fC a cycle in each stage at VOUT = 1.45 V from 0.25 V. W=80u took I_on there from 69 to 79 uA with tt unchanged at 191 uA; W=60u lost ss_cold (177 uA), W=240u halved ff_hot (32 uA), and L=0.5u at W=120u gave 70 uA} -120 -60 0 0 0.2 0.2 {}
-T {30u x 90u, 5.4 pF each: two in series make the 2.7 pF of the other stages, so that the three stages share the output voltage evenly (with 1.8 pF here and 2.7 pF below, stage 3 gained only 0.13 V at tt and the lower stages reverted charge), and each holds about half of the stage input plus the secondary amplitude, which reaches 2.03 V in one capacitor at 0.35 V} 400 -420 0 0 0.2 0.2 {}
-T {The middle nodes MA and MB have no DC path of their own. R1 and R2 (res_xhigh_po_0p35, L=275u, about 1.6 Mohm) tie them to VI with a 17 us time constant, so a charge left on the plates at power-up cannot unbalance the stack. No DC flows in steady running, so the middle nodes settle at VI, the lower capacitor holds about VI and the upper one the rest, and the resistors lose only the secondary swing, under 20 nW at 0.3 V in regulation. The resistor body is the VI well, because MA swings the full secondary amplitude against VSS.} 400 -20 0 0 0.2 0.2 {}
+T {30u x 60u, 3.6 pF each: two in series make the 1.8 pF of the other stages, so that the three stages share the output voltage evenly (with 1.8 pF here under 2.7 pF stages, stage 3 gained only 0.13 V at tt and the lower stages reverted charge), and each holds about half of the stage input plus the secondary amplitude, which reaches 2.03 V in one capacitor at 0.35 V} 400 -420 0 0 0.2 0.2 {}
+T {The middle nodes MA and MB have no DC path of their own. R1 and R2 (res_xhigh_po_0p35, L=275u, about 1.6 Mohm) tie them to VI with an 11 us time constant, so a charge left on the plates at power-up cannot unbalance the stack. No DC flows in steady running, so the middle nodes settle at VI, the lower capacitor holds about VI and the upper one the rest, and the resistors lose only the secondary swing, under 20 nW at 0.3 V in regulation. The resistor body is the VI well, because MA swings the full secondary amplitude against VSS.} 400 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=VI}
 C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=VO}
 C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=CKP}
@@ -34,16 +34,16 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=l13 lab=VO}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l14 lab=FA}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l15 lab=FB}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l16 lab=VO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -220 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=90 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -220 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -250 0 0 {name=l17 lab=FA}
 C {devices/lab_pin.sym} 400 -190 0 0 {name=l18 lab=MA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=90 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -120 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -150 0 0 {name=l21 lab=MA}
 C {devices/lab_pin.sym} 400 -90 0 0 {name=l22 lab=CKP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -220 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=90 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -220 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -250 0 0 {name=l19 lab=FB}
 C {devices/lab_pin.sym} 500 -190 0 0 {name=l20 lab=MB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -120 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=90 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -120 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -150 0 0 {name=l23 lab=MB}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l24 lab=CKN}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 650 -220 0 0 {name=R1 L=275 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
