@@ -6,7 +6,7 @@ S {}
 E {}
 T {Last doubler stage with stacked flying capacitors} -400 -400 0 0 0.4 0.4 {}
 T {W=60u L=0.15u nf=12: switch resistance well below that of the flying capacitor at 150 MHz, which takes the input energy per coulomb from 14 V to 12 V; body on VI in its deep n-well. At ff_hot from 0.25 V this lvt bin has Vth 0.52 V and conducts at about 0.04 V of overdrive (pump_stages), but W=120u gave 67 uA against 69 uA, because its gate loads the other flying node, and L=0.5u 62 uA. Body on VO lowers Vth by 0.06 V and gave 82 uA, but it forward-biases the well by the stage gain and raised the stopped leak from VOUT at ff_hot from 7.7 to 17 uA, so the body stays on VI} -120 -340 0 0 0.2 0.2 {}
-T {W=80u L=0.35u nf=16: L for the gate swing; well on VO. The lvt PMOS has |Vth| near 0.13 V at ff_hot and reverts charge from VO into the falling flying node while its gate still sits low: at W=120u that was 80 to 110 fC a cycle in each stage at VOUT = 1.45 V from 0.25 V. W=80u took I_on there from 69 to 79 uA with tt unchanged at 191 uA; W=60u lost ss_cold (177 uA), W=240u halved ff_hot (32 uA), and L=0.5u at W=120u gave 70 uA} -120 -60 0 0 0.2 0.2 {}
+T {W=80u L=0.35u nf=16: L for the gate swing; well on VO. The lvt PMOS has |Vth| near 0.13 V at ff_hot and reverts charge from VO into the falling flying node while its gate still sits low: at W=120u that was 80 to 110 fC a cycle in each stage at VOUT = 1.45 V from 0.25 V. W=80u took I_on there from 69 to 79 uA, with tt unchanged at 191 uA and ss_cold at 185 against 191 uA; W=60u lost ss_cold (177 uA), W=240u halved ff_hot (32 uA), and L=0.5u at W=120u gave 70 uA} -120 -60 0 0 0.2 0.2 {}
 T {30u x 60u, 3.6 pF each: two in series make the 1.8 pF of the other stages, so that the three stages share the output voltage evenly (with 1.8 pF here under 2.7 pF stages, stage 3 gained only 0.13 V at tt and the lower stages reverted charge), and each holds about half of the stage input plus the secondary amplitude, which reaches 2.03 V in one capacitor at 0.35 V} 400 -420 0 0 0.2 0.2 {}
 T {The middle nodes MA and MB have no DC path of their own. R1 and R2 (res_xhigh_po_0p35, L=275u, about 1.6 Mohm) tie them to VI with an 11 us time constant, so a charge left on the plates at power-up cannot unbalance the stack. No DC flows in steady running, so the middle nodes settle at VI, the lower capacitor holds about VI and the upper one the rest, and the resistors lose only the secondary swing, under 20 nW at 0.3 V in regulation. The resistor body is the VI well, because MA swings the full secondary amplitude against VSS.} 400 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=VI}
