@@ -118,5 +118,8 @@ I_on is the pump's output current into VOUT held at 1.45 V during a burst of the
 - The same with stage 3 left at 1.8 pF under 2.7 pF or 3.6 pF stages: 85.5 / 190.3 / 189.7 and 79.8 / 177.3 / 184.5 uA; stage 3 then gains only 0.13 V and 0.06 V at tt and the lower stages revert.
 - A fourth stage (scratch only, not among the candidate mends): 72.3 uA at W = 120 um and 79.3 uA at W = 80 um.
 - Resistors (and resistors with 6 pF or 12 pF in series) from SP and SN to VSS in place of the pump: at most about 240 uW into the loads at ff_hot, at about 0.3 V peak, and 513 uW at tt. 150 uA at 1.45 V needs about 185 uW / eta from the secondaries, over 275 uW at eta = 0.67, so the row cannot be met at ff_hot by the stages alone (see Pump output current at ff_hot from 0.25 V below 150 uA).
-- Kept: PMOS W = 80 um, flying capacitors 2.7 pF, 1.8 pF MIM holds in `dbl`: 94.5 / 210.2 / 206.5 uA, gains 0.426 / 0.408 / 0.397 V, and 0.349 / 0.328 / 0.324 V at 1.22 V (`signoff sim signoff/weirboost.toml pump_stages --corner C --at vdd=0.25 -j 1 --out build/signoff/m1_C`, schematic, with the two-footer `osc.sch` of the footer work copied in). With the old oscillator at 0.6 V: 78.3 / 193.0 / 191.3 uA. Met at tt and ss_cold, missed at ff_hot.
-- Stress of the kept stages at 0.35 V and 1 uA: 1.9475 V at tt and 1.937 V at ss_cold, both XN of the comparator against VSS, against 1.931 V at both in the recorded run; the pump's worst pair is a stage-2 flying capacitor at 1.512 V and 1.533 V (1.555 V and 1.596 V before) (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/m1_top_C35`, in a copy of the branch with its own single-footer `osc.sch`, one run at a time, ranked by `python3 -m measure.stress_rank`). Burst energy at tt and 0.3 V: 15.51 V per coulomb against 16.14 V, I_on 313 uA (`osc_restart`, same copy).
+- The dbl3 middle-node tie, on the 2.7 pF stages of the next line, resistors of L = 27.5 um (about 160 kohm) and 2750 um (about 16 Mohm) in place of 275 um: 94.2 / 209.8 and 93.9 / 209.2 uA (ff_hot / tt) against 94.6 / 210.1 uA in the same scratch run; the tie carries 0.28 uA and costs no output, so it stays.
+- PMOS W = 80 um, flying capacitors 2.7 pF, 1.8 pF MIM holds in `dbl`: 94.5 / 210.2 / 206.5 uA, gains 0.426 / 0.408 / 0.397 V, and 0.349 / 0.328 / 0.324 V at 1.22 V (`signoff sim signoff/weirboost.toml pump_stages --corner C --at vdd=0.25 -j 1 --out build/signoff/m1_C`, schematic, with the two-footer `osc.sch` of the footer work copied in); with the old oscillator at 0.6 V 78.3 / 193.0 / 191.3 uA. At 0.35 V and 1 uA the stress rose to 1.9475 V at tt and 1.937 V at ss_cold, both XN of the comparator, against 1.931 V and 1.931 V before, because the pump then delivers 548 uA at tt against 509 uA (scratch, 0.35 V) and VOUT peaked at 1.6386 V against 1.6243 V; the pump's own worst pair fell to 1.512 V and 1.533 V. Under a stalled clock at 0.35 V with 5 uA: 2.024 V at tt (M33 of `ctl`) against 2.007 V, and 2.164 V at ss_cold against 2.169 V (`signoff sim signoff/weirboost.toml top --corner C --at vdd=0.35 --at iload=1u -j 1 --out build/signoff/m1_top_C35` and `stall --corner C --at vdd=0.35 --at iload=5u --out build/signoff/m1_stall_C35`, one run at a time, in a copy of the branch with its own single-footer `osc.sch`, ranked by `python3 -m measure.stress_rank`; the figures before from the same commands on a copy at commit 4d4cce3, `b_top_tt35` and `b_stall_C35`, and the recorded run for the top run at ss_cold). Burst energy at tt and 0.3 V 15.51 V per coulomb against 16.14 V (`osc_restart`, same copy). Withdrawn for the stress it gave back.
+- PMOS W = 80 um with the 1.8 pF holds on 1.8 pF flying capacitors: 85.2 / 195.3 / 187.7 uA (`m2_C`), 497 uA at tt and 0.35 V (scratch). Top runs at 0.35 V: 1.926 V at tt and 1.923 V at ss_cold (XN and XP of the comparator), but the stage-2 flying capacitor rose from 1.555 V to 1.701 V at tt in the top run, and under a stalled clock at 0.35 V to 1.830 V at tt and 1.908 V at ss_cold against 1.703 V and 1.782 V, because a better-charged stage holds its whole input plus the secondary amplitude (`m2_top_C35`, `m2_stall_C35`, same method). Burst energy at tt 16.32 V per coulomb. Withdrawn. A hold on one stage output only gave 82 uA at ff_hot and still 1.58 to 1.66 V on the stage-2 capacitor in the scratch bench at 0.35 V, against 1.47 to 1.54 V before.
+- Kept: PMOS W = 80 um in all three stages, nothing else: 79.2 / 190.9 / 185.3 uA, gains 0.399 / 0.387 / 0.445 V, and 0.309 / 0.292 / 0.398 V at 1.22 V (`--out build/signoff/m3_C`). Met at tt and ss_cold, missed at ff_hot. Top runs at 0.35 V and 1 uA: 1.927 V at tt and 1.922 V at ss_cold, XN of the comparator, against 1.931 V and 1.931 V; the pump's worst pair is the stage-2 flying capacitor at 1.598 V and 1.589 V against 1.555 V and 1.596 V (`m3_top_C35`, same method).
+  Under a stalled clock at 0.35 V with 5 uA: 2.002 V at tt and 2.146 V at ss_cold, M33 of `ctl` (RPN against NEG) as before, against 2.007 V and 2.169 V; the stage-2 flying capacitor holds 1.708 V and 1.738 V against 1.703 V and 1.782 V (`m3_stall_C35`). Burst energy at tt and 0.3 V 16.34 V per coulomb against 16.14 V in the recorded run, I_on in osc_restart 290 uA (`m3_restart_tt`). No area is added.

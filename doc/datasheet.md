@@ -49,8 +49,8 @@ A burst starts on FIRE, the comparator's decision of its own clock edge. The lev
 |---|---|---|
 | `osc` | xschem | native cross-coupled pair W = 2400 µm L = 0.8 µm, native footer of the same size, 40 pF of MIM across the tank, PG-controlled pull-up from VIN to FG with a blocking diode |
 | `xfmr` | SPICE | package transformer with bond wires and pads |
-| `dbl` | xschem | cross-coupled doubler stage, NMOS W = 60 µm and PMOS W = 80 µm (L = 0.35 µm), 2.7 pF flying capacitors, 1.8 pF hold from the stage output to VSS |
-| `dbl3` | xschem | last doubler stage, as `dbl` without the hold, with each flying capacitor two 5.4 pF MIM in series, whose middle node is tied to the stage input through 1.6 MΩ |
+| `dbl` | xschem | cross-coupled doubler stage, NMOS W = 60 µm and PMOS W = 80 µm (L = 0.35 µm), 1.8 pF flying capacitors |
+| `dbl3` | xschem | last doubler stage, as `dbl` with each flying capacitor two 3.6 pF MIM in series, whose middle node is tied to the stage input through 1.6 MΩ |
 | `pump` | SPICE | two `dbl` stages and `dbl3` |
 | `cres` | xschem | 300 pF of MIM |
 | `nbias` | xschem | cross-coupled negative pump driven by SP and SN, 0.5 pF flying capacitors, 50 pF store, NEG bounded by four n+ junctions |
