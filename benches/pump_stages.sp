@@ -9,6 +9,8 @@ pump_stages: doubler stage gains and reverse charge in a continuous burst
 * as the driver in ctl does; the native start footer has FGS on NEG, which starts
 * at -0.5 V, the level that nbias holds in regulation, and is then left to nbias.
 * PG is high, so the pull-up of osc is off.
+* The deck takes the two-footer osc of the footer work; with the single-footer osc of this
+* branch ngspice stops on the port count. measure/pump_stages.py prints the figures.
 
 .param vlow = 1.22
 .param vhigh = 1.45
