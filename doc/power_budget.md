@@ -23,27 +23,46 @@ The energy of the bursts is also shared by the charge it delivers. The pump outp
 
 ## Result at tt
 
-The present circuit has the split footer: the native start footer held at NEG after the free run, and an lvt burst footer whose gate `ctl` drives from VOUT. It was measured with `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u -j 1` (drawn comparator core from its extracted netlist, other blocks schematic). The circuit before it, with one native footer cycled from NEG to VH at every burst, is given beside it from the whole `signoff run` that `.ci/run` made at commit c03ed44, and the same command on that commit gives the same figures.
+The present circuit has the split footer: the native start footer held at NEG after the free run, and an lvt burst footer whose gate `ctl` drives from VOUT. Its figures come from `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u` on the sources of the commit that added this table (drawn comparator core from its extracted netlist, every other block schematic). The circuit before it, with one native footer cycled from NEG to VH at every burst, is given beside it from the whole `signoff run` that `.ci/run` made at commit c03ed44.
 
 | Item | Split footer | Commit c03ed44 |
 |---|---|---|
-| Steady burst | 117.7 uW | 143.3 uW |
-| Burst start | 6.4 uW | 13.9 uW |
+| Steady burst | 118.8 uW | 143.3 uW |
+| Burst start | 5.9 uW | 13.9 uW |
 | Runts | 0 uW (no runt) | 0 uW (no runt) |
 | Stopped tank | -0.05 uW | -0.05 uW |
-| Sum | 124.1 uW | 157.1 uW |
-| `input_power` (`pin_avg_uw`) | 123.7 uW | 157.5 uW |
+| Sum | 124.6 uW | 157.1 uW |
+| `input_power` (`pin_avg_uw`) | 124.1 uW | 157.5 uW |
 
 | Share of the burst energy | Split footer | Commit c03ed44 |
 |---|---|---|
-| Footer gate charge | 4.3 uW (1.25 pC a burst) | 27.4 uW (7.9 pC a burst) |
-| VOUT-side load | 119.9 uW | 129.8 uW |
+| Footer gate charge | 4.4 uW (1.26 pC a burst) | 27.4 uW (7.9 pC a burst) |
+| VOUT-side load | 120.3 uW | 129.8 uW |
 
-The bursts cost 13.1 V of input energy per coulomb of pump output (13.4 V before). The sum agrees with `input_power` within 0.4 %. The VOUT-side load fell by 9.9 uW because `ctl` no longer recharges its CLKD capacitor at every clock and its clock buffer is smaller, so it takes 0.16 uA from VOUT between bursts in `osc_restart` at tt against 0.68 to 0.75 uA before. The `input_power` row is judged at tt only.
+The bursts cost 13.6 V of input energy per coulomb of pump output (13.4 V before). The sum agrees with `input_power` within 0.4 %. The VOUT-side load fell by 9.5 uW because `ctl` no longer recharges its CLKD capacitor at every clock and its clock buffer is smaller. The `input_power` row is judged at tt only.
+
+## VOUT current by block
+
+Each block's VOUT pin is fed through its own zero-volt probe in `weirboost`, and `measure/top.py` prints the mean current of each (`iv_*_ua`) over the same whole burst periods, with its share of the burst energy (`pb_*_uw`, the current times the energy per coulomb). The ctl figure holds the burst footer's gate charge, and `ctl_own` is ctl without it. VH is the diode-fed rail of the FGS shifter inside ctl. The calsw figure holds the inverter that reads CAL, and the inverters that read the trim code sit inside cmp. The table gives the three corners at 0.3 V and 5 uA from the same command, with `--corner` set to each.
+
+| Block | Budget at tt | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cmp | 0.5 uA | 1.136 uA | 1.071 uA | 1.537 uA |
+| ctl without the footer gate | 0.25 uA | 0.432 uA | 0.381 uA | 3.087 uA |
+| footer gate charge (inside ctl) | 1.5 pC a burst | 0.322 uA (1.26 pC) | 0.318 uA (1.15 pC) | 1.084 uA (1.36 pC) |
+| of ctl, the VH rail | | 0.041 uA | 0.037 uA | 0.326 uA |
+| pgd | 0.15 uA | 0.266 uA | 0.138 uA | 0.800 uA |
+| calsw and the CAL inverter | 0.1 uA | 0.00002 uA | 0.00001 uA | 0.0012 uA |
+| nbias | | 0 uA | 0 uA | 0 uA |
+| IP in all (every block but the divider) | 1.0 uA | 2.156 uA | 1.908 uA | 6.510 uA |
+| vdiv | 0.17 uA | 0.112 uA | 0.097 uA | 0.130 uA |
+| input power | 100 uW | 124.1 uW | 107.3 uW | 504.9 uW |
+
+The comparator is the largest internal item at every corner, and its current is not yet cut. The power-good detector alone takes 0.143 uA at tt in the `pg` bench, and the rest of its probe is what PG feeds into the PGH network of `osc` (two native devices in series that leak at zero gate bias), which grows to 0.80 uA at ff_hot. At ff_hot `ctl` leaks 3 uA through its lvt logic and footer drivers and through the clock buffer's first PMOS, whose gate sees a 1.5 V clock under a 1.7 V VOUT. The rows `ip_current`, `cmp_current`, `ctl_loop_current`, `pgd_current` and `logic_current` hold the budget at tt, and the missed ones stand in `signoff/pending`.
 
 ## Reading the budget
 
-The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.1 V per coulomb, the VOUT-side load alone (about 9.1 uA) costs 120 uW. The design review puts the floor near 10.3 V per coulomb with the present pair, which would give about 94 uW for the load and 3 uW for the gate.
+The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.6 V per coulomb, the VOUT-side load alone (about 8.9 uA) costs 120 uW. With the internal current at its 1.0 uA budget the load would be about 7.7 uA, still 105 uW at 13.6 V, so the burst energy must also fall towards 12 V per coulomb. The design review puts the floor near 10.3 V per coulomb with the present pair.
 
 The footer gate charge is now a small item. The burst footer has about 1 pF of gate, and it takes 1.19 to 1.48 pC a burst from VOUT over the corners at 0.30 V (`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`), against the design's 1.5 pC.
 
