@@ -35,6 +35,8 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Attempt 1. A cross-coupled doubler driven from the primary drains (lvt, W = 10 um and 20 um, 1.8 pF flying capacitors, native start diode from VIN) as the source of the osc pull-up and, through a PMOS gated by PG, of VH: VB stayed at 0.222 V, below VIN, and VOUT was 0.244 V at 3 us against 0.246 V without it (`signoff sim build/dev/scratch.toml top3 --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/b1`, a 3 us copy of the top bench, schematic). Alone with ideal 0.14 V drives the stage reached only 0.36 V unloaded, because its switches get 0.28 V of gate drive and the native diode leaks back at ff_hot, and 0.55 V at 5 uA from 0.30 V secondary drives. Not kept.
 - Attempt 2. VH taken from VOUT itself while PG is low, through an lvt PMOS (W = 4 um) in ctl gated by PG: PG rose at 11.5 us with VOUT at 1.159 V, against no PG at all before, but the switch stayed off until VOUT reached 0.37 V at 5 us because PG sits at about half of VOUT there (`signoff sim build/dev/scratch.toml top12 --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/c12`, a 12 us copy, schematic). Not kept, and no whole run was made with it.
 - Attempt 3. The same switch at W = 20 um with its gate held at VSS in the free run by a native pull-down driven from PG inverted in the VIN range: VH followed VOUT from the start, but the footer driver, supplied at 0.3 V, pulled FG to 0.18 V, below VIN, from 4.5 to 7.5 us, PG rose only at 14.0 us, and VOUT stayed near 1.33 V to the end, so no regulation. Device stress rose to 2.065 V at ff_hot (M57 of ctl, RPDB against RPD) and to 2.167 V at tt, 0.3 V (M33, RP against NEG, because VH entered regulation at VOUT instead of a diode lower), and the input power at tt to 172.6 uW, although t_reg_us at tt fell to 4.61 us (`signoff sim signoff/weirboost.toml top --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/s1_ff025` and `--corner tt --at iload=5u --out build/signoff/s1_tt`, schematic). Reverted. Three attempts at this limit are now recorded.
+- Attempt 4. The split footer, with an lvt helper beside the FGB driver in `ctl` so that FGB follows VOUT from about 0.5 V in the free run, and the doubler PMOS at W = 80 um with 2.7 pF flying capacitors and a 1.8 pF hold on the outputs of stages 1 and 2: VOUT reached 0.5 V at 4.7 us, PG rose at 8.2 us with VOUT at 1.13 V, DONE at 10.5 us, and the loop recovered from 1.065 V to 1.40 V at 15.6 us, so `t_reg_us` = 15.80 us, missed by 0.8 us (`signoff sim signoff/weirboost.toml top_start --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/int/start_ff`, extracted comparator and schematic elsewhere). The helper took the burst footer's gate charge at ff_hot over 1.5 pC, and the larger flying capacitors and the holds raised the stress at 0.35 V, so neither was kept.
+- Attempt 5. The split footer as kept, without the helper, and the doubler PMOS at W = 80 um: VOUT reached 0.5 V at 5.9 us, PG rose at 10.2 us and DONE at 12.25 us, and VOUT stayed between 1.362 and 1.430 V over the last 2 us of the 24 us run, so no regulation (same command, `--out build/int/pre`). Each burst after the search lifts VOUT by 15 to 30 mV and the gap between bursts loses 5 to 10 mV at ff_hot, because I_on there is 58 uA from 0.25 V.
 
 ## Stopped input current at ff_hot, 5 uA target, and NEG in -0.15 to -0.25 V
 
