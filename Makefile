@@ -74,7 +74,7 @@ noise: all
 	  | tee runs/noise/figures.txt
 
 # commit of the whole signoff run kept in runs/signoff
-RECORD_COMMIT := c03ed44
+RECORD_COMMIT := 11f169a
 
 # offset before and after trim from the kept signoff run
 offset-plot:
