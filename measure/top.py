@@ -305,12 +305,12 @@ def main(argv=None):
         whole = [p for p in pulses if p[0] >= t_loop and p[1] - p[0] >= HALF_BURST]
         if len(whole) < 2:
             raise MeasureError("fewer than two whole footer gate pulses for the power budget")
-        budget = power_budget(time, vin * iin, pump, gate_current, pulses, whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL)
+        start, end = whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL
+        budget = power_budget(time, vin * iin, pump, gate_current, pulses, start, end)
         for name, value in budget.items():
             print(f"pb_{name} = {value:.4g}")
 
         # VOUT current of each block, and its share of the burst energy
-        start, end = whole[0][0] - PRE_ROLL, whole[-1][0] - PRE_ROLL
         currents = vout_current.block_currents(plot, dut, start, end)
 
         # ctl without the burst footer's gate charge, which has its own budget
