@@ -24,6 +24,8 @@ RING_DOWN = 50e-9
 PRE_ROLL = 20e-9
 SETTLED_SPAN = 40e-9
 OVERSHOOT_SPAN = 500e-9
+SEARCH_RING_DOWN = 300e-9
+SWING_WINDOW = 30e-9
 GATE_CURRENT = "i(@m.{dut}.xctl.xm70.msky130_fd_pr__pfet_01v8[id])"
 PUMP_CURRENTS = ("i(@m.{dut}.xpump.xs3.xm3.msky130_fd_pr__pfet_01v8_lvt[id])",
                  "i(@m.{dut}.xpump.xs3.xm4.msky130_fd_pr__pfet_01v8_lvt[id])")
@@ -158,6 +160,34 @@ def pg_overshoot(time, vout, pg, high=LOGIC_HIGH, span=OVERSHOOT_SPAN):
     return float(vout[after].max() - vout[edge])
 
 
+def search_window(time, pg, done, high=LOGIC_HIGH, ring_down=SEARCH_RING_DOWN):
+    """From ring_down after the first PG edge to the first DONE edge after it: the trim search,
+    in which the oscillator must stay stopped."""
+    risen = np.flatnonzero(pg > high)
+    if risen.size == 0:
+        raise MeasureError("PG never rises")
+    edge = time[risen[0]]
+    finished = np.flatnonzero((done > high) & (time > edge))
+    if finished.size == 0:
+        raise MeasureError("DONE never rises after the PG edge")
+    start, end = edge + ring_down, time[finished[0]]
+    if end - start < SWING_WINDOW:
+        raise MeasureError(f"the search ends {(end - edge) * 1e9:.0f} ns after the PG edge, inside the ring-down")
+    return start, end
+
+
+def largest_swing(time, differential, start, end, window=SWING_WINDOW):
+    """Largest half peak-to-peak of the differential tank voltage over windows of the given length."""
+    largest = 0.0
+    for left in np.arange(start, end - window / 2, window):
+        keep = (time >= left) & (time <= min(left + window, end))
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"fewer than two samples in the window at {left * 1e6:.3f} us")
+        values = differential[keep]
+        largest = max(largest, float(values.max() - values.min()) / 2)
+    return largest
+
+
 def window_stats(time, signal, start):
     """Least, greatest and time-weighted mean of signal from start to the end."""
     keep = time >= start
@@ -258,6 +288,19 @@ def main(argv=None):
         print(f"pg_overshoot_mv = {overshoot * 1e3:.2f}")
     except (MeasureError, rawfile.RawError) as error:
         print(f"top: overshoot not measured: {error}", file=sys.stderr)
+
+    # tank and input current during the trim search
+    try:
+        start, end = search_window(time, rawfile.vector(plot, f"v({args.dut}.pg)"),
+                                   rawfile.vector(plot, f"v({args.dut}.done)"))
+        differential = rawfile.vector(plot, f"v({args.dut}.dp)") - rawfile.vector(plot, f"v({args.dut}.dn)")
+        swing = largest_swing(time, differential, start, end)
+        current = vout_current.mean(time, -rawfile.vector(plot, "i(vteg)"), start, end)
+        print(f"top: search from {start * 1e6:.3f} to {end * 1e6:.3f} us", file=sys.stderr)
+        print(f"search_swing_mv = {swing * 1e3:.3f}")
+        print(f"search_iin_ua = {current * 1e6:.4g}")
+    except (MeasureError, rawfile.RawError) as error:
+        print(f"top: search not measured: {error}", file=sys.stderr)
 
     # A run that never regulates still reports its stress, and leaves the rest unprinted so that those rows fail.
     try:

@@ -250,3 +250,45 @@ def test_pg_overshoot_fails_without_pg():
     time = np.linspace(0, 4e-6, 401)
     with pytest.raises(top.MeasureError):
         top.pg_overshoot(time, np.full_like(time, 1.3), np.zeros_like(time))
+
+
+def search_run():
+    time = np.arange(0, 4e-6, 0.1e-9)
+    pg = np.where(time > 1e-6, 1.2, 0.0)
+    done = np.where(time > 3e-6, 1.7, 0.0)
+    return time, pg, done
+
+
+def test_search_window_from_pg_to_done():
+    time, pg, done = search_run()
+    start, end = top.search_window(time, pg, done)
+    assert start == pytest.approx(1.3e-6, abs=0.2e-9)
+    assert end == pytest.approx(3e-6, abs=0.2e-9)
+
+
+def test_search_window_fails_without_pg_or_done():
+    time, pg, done = search_run()
+    with pytest.raises(top.MeasureError):
+        top.search_window(time, np.zeros_like(time), done)
+    with pytest.raises(top.MeasureError):
+        top.search_window(time, pg, np.zeros_like(time))
+    # DONE already high before PG, as after a reset that never came
+    with pytest.raises(top.MeasureError):
+        top.search_window(time, pg, np.where(time > 0.5e-6, 1.7, 0.0))
+
+
+def test_largest_swing_is_half_the_peak_to_peak():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    tank = 0.002 * np.sin(2 * np.pi * 150e6 * time)
+    late = (time > 1.5e-6) & (time < 1.6e-6)
+    tank = np.where(late, 0.3 * np.sin(2 * np.pi * 150e6 * time), tank)
+    assert top.largest_swing(time, tank, 0.2e-6, 1.4e-6) == pytest.approx(0.002, rel=0.02)
+    assert top.largest_swing(time, tank, 0.2e-6, 1.9e-6) == pytest.approx(0.3, rel=0.02)
+    # the same burst early in the window
+    assert top.largest_swing(time, tank[::-1], 0.1e-6, 1.8e-6) == pytest.approx(0.3, rel=0.02)
+
+
+def test_largest_swing_with_too_few_samples_fails():
+    time = np.linspace(0, 2e-6, 11)
+    with pytest.raises(top.MeasureError):
+        top.largest_swing(time, np.zeros_like(time), 0.2e-6, 1.8e-6)
