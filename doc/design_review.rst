@@ -252,3 +252,8 @@ The plan was reviewed before any circuit existed, by reviewers who read only the
      - serious
      - The burst footer is lvt, and ``ctl`` drives FGB from VOUT in the free run once VOUT can drive its inverter.
      - ``top_start`` row ``start_025`` at tt and ff_hot; ``osc_restart`` row ``pump_on_025``. Missed rows stand in ``signoff/pending``.
+   * - Z6
+     - At ff_hot the droop of the trim search lets leaking natives drop PGH, and the pull-up reopens the start footer (2967 uA).
+     - moderate
+     - M12 lifts the natives' middle node to VIN while PG is high.
+     - ``top`` rows ``search_current`` and ``search_swing``.

@@ -73,7 +73,8 @@ C {devices/lab_pin.sym} -280 150 0 1 {name=l37 lab=FGS}
 C {devices/lab_pin.sym} -280 120 0 1 {name=l38 lab=VSS}
 T {PG reaches the pull-up only through M6, so the input step that couples into the 400u gate stays off PG} -400 240 0 0 0.2 0.2 {}
 T {M6 nfet_01v8 W=1u L=0.5u: diode from PG to PGH, holds PGH a threshold below PG so that M4 sees at most VOUT - 0.5 V against a drain near NEG} -400 270 0 0 0.2 0.2 {}
-T {M7, M8 native W=0.84u L=0.8u nf=2 in series: empty PGH after the input step while PG is low; the stack halves their leakage from PGH once PGB is low. W=0.42u left FGS 0.03 V behind at 0.5 us at ss_cold} -400 300 0 0 0.2 0.2 {}
+T {M7 native W=0.84u L=0.8u nf=2, M8 native W=0.42u L=0.8u in series: empty PGH after the input step while PG is low. M7 at W=0.42u left FGS 0.03 V behind at 0.5 us at ss_cold. M8 only leaks from VIN through M12 once PG is high, so it is the narrow one} -400 300 0 0 0.2 0.2 {}
+T {M12 lvt W=1u L=0.35u: lifts PM towards VIN while PG is high, so M7 sits below its source and PGH leaks nothing. PGH then holds a threshold below the highest PG, and M4 stays off while VOUT falls to the falling trip of PG} -400 360 0 0 0.2 0.2 {}
 T {M9 W=2u L=0.35u, M10 W=1u L=0.5u: PGB, PG inverted in the VIN range, a small load on PG} -400 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 420 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 390 0 1 {name=l39 lab=PG}
@@ -85,7 +86,7 @@ C {devices/lab_pin.sym} -80 390 0 1 {name=l43 lab=PGH}
 C {devices/lab_pin.sym} -120 420 0 0 {name=l44 lab=PGB}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l45 lab=PM}
 C {devices/lab_pin.sym} -80 420 0 1 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} -100 520 0 0 {name=M8 W=0.84 L=0.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -100 520 0 0 {name=M8 W=0.42 L=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 490 0 1 {name=l47 lab=PM}
 C {devices/lab_pin.sym} -120 520 0 0 {name=l48 lab=PGB}
 C {devices/lab_pin.sym} -80 550 0 1 {name=l49 lab=VSS}
@@ -105,3 +106,8 @@ C {devices/lab_pin.sym} 320 -230 0 1 {name=l59 lab=CS}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l60 lab=FGB}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 420 0 0 {name=M12 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 390 0 1 {name=l90 lab=VIN}
+C {devices/lab_pin.sym} 280 420 0 0 {name=l91 lab=PGB}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l92 lab=PM}
+C {devices/lab_pin.sym} 320 420 0 1 {name=l93 lab=VIN}

@@ -19,7 +19,7 @@ weirboost is a step-up supply IP in SKY130 for a self-powered sensor chip. It ta
 
 ## Operation
 
-The oscillator has two footers in parallel: a native start footer on FGS and a thin-oxide lvt burst footer on FGB. At cold start the pull-up inside `osc` holds FGS at VIN, and a small built-in imbalance turns the input step into a differential kick, so the tank starts without help from noise. The pump charges the reservoir, and once VOUT reaches about 0.5 V, `ctl` takes FGB to VOUT, so both footers carry the free run. When VOUT passes the power-good trip, `pgd` raises PG and `ctl` stops the free run at once, because the logic holds CAL high in reset. FGB and FGS go to VSS in the same step, and FGS then goes to NEG, where it stays while PG is high. The search then runs with the comparator inputs shorted, and ends with CAL low and DONE high. In regulation the comparator samples the divided output against VREF on each rising clock edge, and when VOUT is below 1.45 V the oscillator runs for the rest of the high half of that clock period. The burst starts on FIRE, the comparator's decision of that edge, and never on the level that the latch holds from the edge before, which goes to the logic alone. Each burst takes FGB from VSS to VOUT and back. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through the longest gap of regulation, so the start footer stays off.
+The oscillator has two footers in parallel: a native start footer on FGS and a thin-oxide lvt burst footer on FGB. At cold start the pull-up inside `osc` holds FGS at VIN, and a small built-in imbalance turns the input step into a differential kick, so the tank starts without help from noise. The pump charges the reservoir, and once VOUT reaches about 0.5 V, `ctl` takes FGB to VOUT, so both footers carry the free run. When VOUT passes the power-good trip, `pgd` raises PG and `ctl` stops the free run at once, because the logic holds CAL high in reset. FGB and FGS go to VSS in the same step, and FGS then goes to NEG, where it stays while PG is high, because the pull-up's gate holds a threshold below the highest PG. The search then runs with the comparator inputs shorted and the oscillator stopped, and ends with CAL low and DONE high. In regulation the comparator samples the divided output against VREF on each rising clock edge, and when VOUT is below 1.45 V the oscillator runs for the rest of the high half of that clock period. The burst starts on FIRE, the comparator's decision of that edge, and never on the level that the latch holds from the edge before, which goes to the logic alone. Each burst takes FGB from VSS to VOUT and back. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through the longest gap of regulation, so the start footer stays off.
 
 ## Results
 

@@ -37,6 +37,7 @@ Each line is one change and the figure it gave. Unless stated, the run is `signo
 - Attempt 3. The same switch at W = 20 um with its gate held at VSS in the free run by a native pull-down driven from PG inverted in the VIN range: VH followed VOUT from the start, but the footer driver, supplied at 0.3 V, pulled FG to 0.18 V, below VIN, from 4.5 to 7.5 us, PG rose only at 14.0 us, and VOUT stayed near 1.33 V to the end, so no regulation. Device stress rose to 2.065 V at ff_hot (M57 of ctl, RPDB against RPD) and to 2.167 V at tt, 0.3 V (M33, RP against NEG, because VH entered regulation at VOUT instead of a diode lower), and the input power at tt to 172.6 uW, although t_reg_us at tt fell to 4.61 us (`signoff sim signoff/weirboost.toml top --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/signoff/s1_ff025` and `--corner tt --at iload=5u --out build/signoff/s1_tt`, schematic). Reverted. Three attempts at this limit are now recorded.
 - Attempt 4. The split footer, with an lvt helper beside the FGB driver in `ctl` so that FGB follows VOUT from about 0.5 V in the free run, and the doubler PMOS at W = 80 um with 2.7 pF flying capacitors and a 1.8 pF hold on the outputs of stages 1 and 2: VOUT reached 0.5 V at 4.7 us, PG rose at 8.2 us with VOUT at 1.13 V, DONE at 10.5 us, and the loop recovered from 1.065 V to 1.40 V at 15.6 us, so `t_reg_us` = 15.80 us, missed by 0.8 us (`signoff sim signoff/weirboost.toml top_start --corner ff_hot --at vdd=0.25 --at iload=5u -j 1 --out build/int/start_ff`, extracted comparator and schematic elsewhere). The helper took the burst footer's gate charge at ff_hot over 1.5 pC, and the larger flying capacitors and the holds raised the stress at 0.35 V, so neither was kept.
 - Attempt 5. The split footer as kept, without the helper, and the doubler PMOS at W = 80 um: VOUT reached 0.5 V at 5.9 us, PG rose at 10.2 us and DONE at 12.25 us, and VOUT stayed between 1.362 and 1.430 V over the last 2 us of the 24 us run, so no regulation (same command, `--out build/int/pre`). Each burst after the search lifts VOUT by 15 to 30 mV and the gap between bursts loses 5 to 10 mV at ff_hot, because I_on there is 58 uA from 0.25 V.
+- Not an attempt at this limit, but a change that moves it. The pull-up of `osc` held off through the trim search (M12, failure note on the start footer reopened during the search): the top_start run taken to 40 us regulates at 25.31 us, against 23.32 us for the same deck with the osc netlist before the change, 8.5 % later, because the start footer no longer reopens after DONE (copies of the top_start run folder at ff_hot, 0.25 V and 5 uA with the stop time at 40 us, run by ngspice outside signoff). The input power at tt, 0.3 V and 5 uA went from 124.1 to 122.5 uW.
 
 ## Stopped input current at ff_hot, 5 uA target, and NEG in -0.15 to -0.25 V
 

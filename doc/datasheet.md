@@ -36,7 +36,7 @@ The package carries two transformers (primary 8.5 nH, secondary 80 nH, k = 0.75,
 | Mode | Entered when | What runs |
 |---|---|---|
 | Cold start (free run) | the input appears with every node at 0 V | the oscillator runs without a break, first on the start footer with its gate pulled to VIN, then also on the burst footer, whose gate `ctl` drives to VOUT once VOUT reaches about 0.5 V |
-| Calibration | VOUT passes the power-good trip | the oscillator stops at once, because the logic holds CAL high in reset and both footer gates go to VSS in the same step, and `trim_sar` searches the comparator trim with the inputs shorted to VREF for 11 clocks |
+| Calibration | VOUT passes the power-good trip | the oscillator stops at once and stays stopped until DONE, because the logic holds CAL high in reset, both footer gates go to VSS in the same step, FGS then sits at NEG, and the pull-up in `osc` stays off while PG is high. `trim_sar` searches the comparator trim with the inputs shorted to VREF for 11 clocks, and VOUT droops by up to about 110 mV meanwhile |
 | Regulation | DONE rises | on each rising clock edge the comparator samples FB (12/29 of VOUT) against VREF, and when VOUT lies below 1.45 V the oscillator runs for the rest of the high half of that clock period |
 | Stalled clock | CKIN stops | a clock stopped high ends the burst once CLKD rises, and one stopped low starts none |
 | Restart | VOUT falls below the power-good falling trip | PG falls, the free run resumes, and a fresh search follows the next rise |
@@ -47,7 +47,7 @@ A burst starts on FIRE, the comparator's decision of its own clock edge. The lev
 
 | Block | Form | Contents |
 |---|---|---|
-| `osc` | xschem | native cross-coupled pair W = 2400 µm L = 0.8 µm, native start footer of the same size on FGS, nfet_01v8_lvt burst footer W = 480 µm L = 0.15 µm on FGB, 40 pF of MIM across the tank, PG-controlled pull-up from VIN to FGS with a blocking diode |
+| `osc` | xschem | native cross-coupled pair W = 2400 µm L = 0.8 µm, native start footer of the same size on FGS, nfet_01v8_lvt burst footer W = 480 µm L = 0.15 µm on FGB, 40 pF of MIM across the tank, pull-up from VIN to FGS with a blocking diode, whose gate follows PG down to VSS and holds a threshold below the highest PG while PG is high |
 | `xfmr` | SPICE | package transformer with bond wires and pads |
 | `dbl` | xschem | cross-coupled doubler stage, NMOS W = 60 µm and PMOS W = 80 µm (L = 0.35 µm), 1.8 pF flying capacitors |
 | `dbl3` | xschem | last doubler stage, as `dbl` with each flying capacitor two 3.6 pF MIM in series, whose middle node is tied to the stage input through 1.6 MΩ |

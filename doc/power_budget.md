@@ -58,7 +58,7 @@ Each block's VOUT pin is fed through its own zero-volt probe in `weirboost`, and
 | vdiv | 0.17 uA | 0.112 uA | 0.097 uA | 0.130 uA |
 | input power | 100 uW | 124.1 uW | 107.3 uW | 504.9 uW |
 
-The comparator is the largest internal item at every corner, and its current is not yet cut. The power-good detector alone takes 0.143 uA at tt in the `pg` bench, and the rest of its probe is what PG feeds into the PGH network of `osc` (two native devices in series that leak at zero gate bias), which grows to 0.80 uA at ff_hot. At ff_hot `ctl` leaks 3 uA through its lvt logic and footer drivers and through the clock buffer's first PMOS, whose gate sees a 1.5 V clock under a 1.7 V VOUT. The rows `ip_current`, `cmp_current`, `ctl_loop_current`, `pgd_current` and `logic_current` hold the budget at tt, and the missed ones stand in `signoff/pending`.
+The comparator is the largest internal item at every corner, and its current is not yet cut. The power-good detector's probe holds the detector and what PG feeds into `osc` and `ctl`. PG feeds only nanoamperes into the PGH network of `osc`, because the natives that empty PGH sit below their source while PG is high, so the probe reads 0.142 uA at tt and 0.17 uA at ff_hot (top run, and the loaded `pg` bench, both schematic). At ff_hot `ctl` leaks 3 uA through its lvt logic and footer drivers and through the clock buffer's first PMOS, whose gate sees a 1.5 V clock under a 1.7 V VOUT. The rows `ip_current`, `cmp_current`, `ctl_loop_current`, `pgd_current` and `logic_current` hold the budget at tt, and the missed ones stand in `signoff/pending`.
 
 ## Reading the budget
 
