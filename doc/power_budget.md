@@ -43,7 +43,7 @@ The bursts cost 13.6 V of input energy per coulomb of pump output (13.4 V before
 
 ## VOUT current by block
 
-Each block's VOUT pin is fed through its own zero-volt probe in `weirboost`, and `measure/top.py` prints the mean current of each (`iv_*_ua`) over the same whole burst periods, with its share of the burst energy (`pb_*_uw`, the current times the energy per coulomb). The ctl figure holds the burst footer's gate charge, and `ctl_own` is ctl without it. VH is the diode-fed rail of the FGS shifter inside ctl. The calsw figure holds the inverter that reads CAL, and the inverters that read the trim code sit inside cmp. The table gives the three corners at 0.3 V and 5 uA from the same command, with `--corner` set to each.
+Each block's VOUT pin is fed through its own zero-volt probe in `weirboost`, and `measure/top.py` prints the mean current of each (`iv_*_ua`) over the same whole burst periods, with its share of the burst energy (`pb_*_uw`, the current times the energy per coulomb). The ctl figure holds the burst footer's gate charge, and `ctl_own` is ctl without it. VH is the diode-fed rail of the FGS shifter inside ctl. The calsw figure holds the inverter that reads CAL, and the inverters that read the trim code sit inside cmp. The calibration logic itself runs in Icarus through d_cosim and draws no supply current from VOUT, so its own current is in none of these figures, nor in the input power. The table gives the three corners at 0.3 V and 5 uA from the same command, with `--corner` set to each.
 
 | Block | Budget at tt | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
