@@ -59,6 +59,9 @@ record:
 	cp build/signoff/weirboost/spec/values.csv runs/signoff/values.csv
 	tail -n 1 build/signoff/weirboost.log > runs/signoff/verdict.txt
 	cp build/signoff/cmp/spec/values.csv runs/signoff/cmp_values.csv
+	{ echo "<!-- copied by make record from build/signoff/cmp/spec/table.md, written by signoff run -->"; \
+	  cat build/signoff/cmp/spec/table.md; } > runs/signoff/cmp_table.md
+	tail -n 1 build/signoff/cmp.log > runs/signoff/cmp_verdict.txt
 
 # cold start at tt and its plot
 sim: all
@@ -74,7 +77,7 @@ noise: all
 	  | tee runs/noise/figures.txt
 
 # commit of the whole signoff run kept in runs/signoff
-RECORD_COMMIT := 11f169a
+RECORD_COMMIT := 94df421
 
 # offset before and after trim from the kept signoff run
 offset-plot:

@@ -23,45 +23,51 @@ The oscillator has two footers in parallel: a native start footer on FGS and a t
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-24 in a fresh clone (commit c03ed44), and its table and values are kept in `runs/signoff/`. The Source column says where each figure comes from: schematic means the comparator core from its extracted netlist and every other block from its schematic, extracted means the drawn comparator core alone, model means the real-number model with its parameters fitted from block simulations of the same corner in the same run, and logic and routed mean the calibration logic in Icarus and after the OpenROAD flow. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names.
+Every figure below comes from the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-25 in a fresh clone (commit 94df421), and its table and values are kept in `runs/signoff/`. The Source column says where each figure comes from: schematic means the comparator core from its extracted netlist and every other block from its schematic, extracted means the drawn comparator core alone, model means the real-number model with its parameters fitted from block simulations of the same corner in the same run, and logic and routed mean the calibration logic in Icarus and after the OpenROAD flow. Figures are given as tt / ss_cold / ff_hot, and the worst of the two loads where a row takes both. The figures of the oscillator and the regulation rows, the offsets and the input power are at the input voltage that the row names.
 
 | Row | Limit | tt / ss_cold / ff_hot | Source | Status |
 |---|---|---|---|---|
-| osc_start, amplitude from 0.25 V | ≥ 0.05 V | 0.193 / 0.186 / 0.163 V | schematic | met |
-| osc_restart, start to 90% | ≤ 300 ns | 28.6 / 34.1 / 31.3 ns | schematic | met |
-| regulation_time at 0.3 V | ≤ 15 µs | 5.60 / 6.81 / 7.34 µs | schematic | met |
-| vout_low | ≥ 1.40 V | 1.419 / 1.425 / 1.413 V | schematic | met |
-| vout_high | ≤ 1.70 V | 1.560 / 1.497 / 1.555 V | schematic | met |
-| device_stress | ≤ 1.95 V | 1.860 / 1.799 / 1.829 V | schematic | met |
-| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.481 / 1.457 / 1.477 V | schematic | met |
-| input_power at 0.3 V, 5 µA | ≤ 100 µW | 157.5 µW (tt only) | schematic | missed |
+| osc_start, single-ended primary amplitude from 0.25 V (the differential swing is twice this) | ≥ 0.05 V | 0.192 / 0.186 / 0.163 V | schematic | met |
+| osc_restart, start to 90% | ≤ 300 ns | 19.6 / 23.8 / 36.4 ns | schematic | met |
+| regulation_time at 0.3 V | ≤ 15 µs | 4.86 / 6.31 / 7.08 µs | schematic | met |
+| vout_low | ≥ 1.40 V | 1.419 / 1.424 / 1.415 V | schematic | met |
+| vout_high | ≤ 1.70 V | 1.538 / 1.477 / 1.544 V | schematic | met |
+| device_stress | ≤ 1.95 V | 1.803 / 1.749 / 1.783 V | schematic | met |
+| function_typ, function_all (mean VOUT) | 1.40 to 1.70 V | 1.479 / 1.452 / 1.481 V | schematic | met |
+| input_power at 0.3 V, 5 µA | ≤ 100 µW | 122.5 µW (tt only) | schematic | missed |
 | offset_trimmed, 30 samples | ≤ 4 mV | 3.48 / 2.07 / 3.56 mV | extracted | met |
 | offset_untrimmed, 30 samples | report | 19.5 / 19.0 / 19.5 mV | extracted | |
-| pg_trip | 1.10 to 1.40 V | 1.264 / 1.328 / 1.177 V | schematic | met |
-| pg_hysteresis | ≥ 10 mV | 186 / 203 / 158 mV | schematic | met |
-| pg_start | ≤ 0.20 V | 0.043 / 0.059 / 0.022 V | schematic | met |
-| model_agreement, time to regulation of the model against the transistors | ≤ 20 % | 2.59 / 0.96 / 1.62 % | model and schematic | met |
+| pg_trip | 1.10 to 1.40 V | 1.266 / 1.331 / 1.179 V | schematic | met |
+| pg_hysteresis, with PG loaded by `osc`, `ctl` and the logic | ≥ 10 mV | 192 / 209 / 165 mV | schematic | met |
+| pg_start | ≤ 0.20 V | 0.065 / 0.088 / 0.040 V | schematic | met |
+| model_agreement, time to regulation of the model against the transistors | ≤ 20 % | 7.54 / 5.17 / 12.25 % | model and schematic | met |
 | logic_bench, failed checks of the bench around the model's comparator | 0 | 0 | logic | met |
 | logic_reset | 0 unknown outputs | 0 | logic | met |
 | flow_setup_slack, flow_hold_slack, slow and fast corners, 5 % derate | ≥ 0 ns | setup 194.76 ns, hold 0.110 ns | routed | met |
 | flow_violations | 0 | 0 | routed | met |
-| osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | 0.150 V (tt only) | schematic | met (stretch) |
-| regulation_time_fast (stretch) | ≤ 5 µs at tt | 5.60 µs (tt only) | schematic | missed (stretch) |
-| stall_stress (own row), clock stopped at the start of a burst | ≤ 1.95 V | 1.894 / 1.834 / 1.824 V | schematic | met |
-| pg_delay (own row) | ≤ 100 ns | 56.5 / 45.6 / 75.4 ns | schematic | met |
+| osc_start_020 (stretch) | ≥ 0.05 V at 0.2 V, tt | 0.149 V (tt only) | schematic | met (stretch) |
+| regulation_time_fast (stretch) | ≤ 5 µs at tt | 4.86 µs (tt only) | schematic | met (stretch) |
+| stall_stress (own row), clock stopped at the start of a burst | ≤ 1.95 V | 1.806 / 1.731 / 1.784 V | schematic | met |
+| stress_035 (own row), 0.35 V and 1 µA | ≤ 1.95 V | 1.856 / 1.839 / – V | schematic | met |
+| pg_delay (own row) | ≤ 100 ns | 75.3 / 62.7 / 97.4 ns | schematic | met |
 | divider_current (own row) | ≤ 200 nA at 1.70 V | 128 / 112 / 151 nA | schematic | met |
-| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | 0.04 / 0.00 / 3.75 µA | schematic | met |
-| burst_energy (own row) | ≤ 12 V at tt | 16.1 V (tt only) | schematic | missed |
+| osc_stop_current (own row), end of a 20 µs gap | ≤ 5 µA | 0.08 / 0.00 / 1.91 µA | schematic | met |
+| burst_energy (own row) | ≤ 12 V at tt | 14.32 V (tt only) | schematic | missed |
 | runt_bursts (own row) | 0 | 0 / 0 / 0 | schematic | met |
-| stress_035 (own row), 0.35 V and 1 µA | ≤ 1.95 V | 1.931 / 1.931 / – V | schematic | met |
-| start_025 and start_025_ss_cold (own rows), regulation time from 0.25 V with 5 µA | ≤ 15 µs | 10.35 / 11.33 µs / none (VOUT 1.183 V at 24 µs) | schematic | missed at ff_hot |
-| model_vout_low, model_vout_high (own rows), the model's band after its cold start | 1.40 to 1.70 V | 1.444 to 1.552 / 1.440 to 1.484 / 1.435 to 1.534 V | model | met |
+| search_current (own rows), mean input current in the trim search, 0.3 V, and 0.35 V at ff_hot | ≤ 5 µA | 0.07 / −0.02 / 0.69 µA, 0.58 µA at 0.35 V | schematic | met |
+| search_swing (own rows), largest tank swing in the trim search | ≤ 10 mV | 0.00 / 0.02 / 0.00 mV | schematic | met |
+| start_025 and start_025_ss_cold (own rows), regulation time from 0.25 V with 5 µA | ≤ 15 µs | 7.33 / 11.31 µs / none (VOUT 1.287 to 1.362 V over the last 2 µs of 24 µs) | schematic | missed at ff_hot |
+| pump_on_025 (own row), pump current at VOUT = 1.45 V from 0.25 V | ≥ 150 µA | 155.1 / 146.5 / 58.4 µA | schematic | missed at ss_cold and ff_hot |
+| ip_current, cmp_current, ctl_loop_current, pgd_current (own rows), VOUT current at tt, 0.3 V, 5 µA | 1.0 / 0.5 / 0.25 / 0.15 µA | 2.007 / 1.132 / 0.417 / 0.142 µA (tt only) | schematic | pgd_current met, the others missed |
+| model_vout_low, model_vout_high (own rows), the model's band after its cold start | 1.40 to 1.70 V | 1.448 to 1.578 / 1.441 to 1.506 / 1.439 to 1.593 V | model | met |
 
 The `cmp` configuration holds offset_trimmed on the drawn core alone (tt, 30 samples, extracted): 3.48 mV at worst, with DRC clean in KLayout and Magic and an LVS match, and `signoff run signoff/cmp.toml` ends in SIGNOFF PASS (`runs/signoff/cmp_table.md`).
 
-The real-number model in `model/` (*Real-number model*) takes every parameter from block simulations of the corner in the same run, and its time to regulation is 5.45 / 11.44 / 5.19 against 5.60 / 11.33 / 5.11 µs on the transistors. Its records of 3.5 ms at each corner (`make records`, kept in `runs/model/`) give the ripple, the input power and the efficiency while the load steps between 1 and 5 µA and the input between 0.25 and 0.35 V. At tt, 0.3 V and 5 µA the model draws 126.0 µW against the transistors' 157.5 µW, and it loses regulation from 0.25 V at ff_hot as the transistors do. The calibration logic passes its self-checking bench around the model's comparator (78 offsets over three trim steps) and its reset test, and the OpenROAD flow routes it on sky130hd with no violation.
+The real-number model in `model/` (*Real-number model*) takes every parameter from block simulations of the corner in the same run, and its time to regulation at the corner's own input with 5 µA is 4.50 / 10.73 / 4.46 µs against 4.86 / 11.31 / 5.08 µs on the transistors. Its records of 3.5 ms at each corner (`make records` at commit 4749e0c, kept in `runs/model/`, made before the split footer) give the ripple, the input power and the efficiency while the load steps between 1 and 5 µA and the input between 0.25 and 0.35 V. The calibration logic passes its self-checking bench around the model's comparator (78 offsets over three trim steps) and its reset test, and the OpenROAD flow routes it on sky130hd with no violation.
 
-At ff_hot from 0.25 V, VOUT is still at 1.183 V at the end of the 24 µs start bench. The input power at tt splits into 143.3 µW of steady bursts (13.4 V of input energy per coulomb), 13.9 µW of burst starts, no runts and no stopped leakage, and the footer gate charge (7.9 pC a burst) accounts for 27.4 µW of the total (*Input power budget*). `signoff/pending` lists these with every missed row and budget, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 55.2 minutes on 8 cores (commit c03ed44).
+During the trim search the oscillator stays stopped at every corner from 0.3 V, and at ff_hot from 0.35 V. From 0.35 V at ss_cold the tank also stays stopped, but FGS reaches NEG only after the first burst, so the start footer draws about 250 µA at zero gate bias through the search (`search_ss_cold_035` in `signoff/pending`).
+
+At ff_hot from 0.25 V, VOUT is still between 1.287 and 1.362 V over the last 2 µs of the 24 µs start run. The same deck taken to 40 µs outside signoff regulates at 25.31 µs. The input power at tt splits into 116.9 µW of steady bursts (13.6 V of input energy per coulomb), 5.8 µW of burst starts, no runts and no stopped leakage, and the burst footer's gate charge (1.26 pC a burst) accounts for 4.3 µW of the total (*Input power budget*). The IP itself takes 2.0 µA from VOUT, about 27 µW at the input. The calibration logic is co-simulated through d_cosim and draws no supply current from VOUT, so its own current is in none of these figures. `signoff/pending` lists these with every missed row and budget, and CI prints it. One top run takes 7 to 25 minutes on one core, and the whole `.ci/run` took 63 minutes on 8 cores.
 
 ![Cold start at tt with a 5 µA load](doc/cold_start_tt.png)
 

@@ -41,7 +41,7 @@ The package carries two transformers (primary 8.5 nH, secondary 80 nH, k = 0.75,
 | Stalled clock | CKIN stops | a clock stopped high ends the burst once CLKD rises, and one stopped low starts none |
 | Restart | VOUT falls below the power-good falling trip | PG falls, the free run resumes, and a fresh search follows the next rise |
 
-A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. The oscillator has two footers in parallel. The native start footer carries the cold start with its gate FGS on a pull-up from VIN. At the power-good trip FGS is dumped into VSS in the same step that stops the burst footer, then taken to NEG, and it stays there while PG is high. In regulation only the burst footer switches: `ctl` takes its gate FGB from VSS to VOUT for each burst with an inverter supplied from VOUT, at 1.19 to 1.48 pC a burst over the corners at a 0.30 V input. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through a 20 µs gap, so the stopped start footer passes nanoamperes at tt and ss_cold and about 4 µA at ff_hot.
+A burst starts on FIRE, the comparator's decision of its own clock edge. The level that the latch holds from the edge before (BELOW) goes to the logic alone, so no runt burst follows a burst. The oscillator has two footers in parallel. The native start footer carries the cold start with its gate FGS on a pull-up from VIN. At the power-good trip FGS is dumped into VSS in the same step that stops the burst footer, then taken to NEG, and it stays there while PG is high. In regulation only the burst footer switches: `ctl` takes its gate FGB from VSS to VOUT for each burst with an inverter supplied from VOUT, at 1.19 to 1.46 pC a burst over the corners at a 0.30 V input. `nbias` pumps NEG from both secondaries and holds it near −0.5 V through a 20 µs gap, so the stopped start footer passes nanoamperes at tt and ss_cold and about 2 µA at ff_hot.
 
 ## Blocks
 
@@ -67,33 +67,36 @@ The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and
 
 | Parameter | Condition | tt / ss_cold / ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Time to regulation | 0.3 V step, worst of 1 and 5 µA | 5.59 / 6.81 / 7.34 µs | ≤ 15 µs | schematic | S |
-| Time to regulation from 0.25 V | 5 µA | 10.35 / 11.33 µs / none (VOUT 1.183 V at 24 µs) | ≤ 15 µs (missed at ff_hot) | schematic | S |
-| Lowest VOUT in regulation | worst of 1 and 5 µA | 1.419 / 1.425 / 1.413 V | ≥ 1.40 V | schematic | S |
-| Highest VOUT in regulation | worst of 1 and 5 µA | 1.560 / 1.497 / 1.555 V | ≤ 1.70 V | schematic | S |
-| Mean VOUT in regulation | lowest of 1 and 5 µA | 1.481 / 1.457 / 1.477 V | 1.40 to 1.70 V | schematic | S |
-| Largest voltage across a device | cold start and regulation | 1.860 / 1.799 / 1.829 V | ≤ 1.95 V | schematic | S |
-| Largest voltage across a device | 0.35 V input, 1 µA | 1.931 / 1.931 / – V | ≤ 1.95 V | schematic | S |
-| Largest voltage across a device | clock stalled high, then low | 1.894 / 1.834 / 1.824 V | ≤ 1.95 V | schematic | S |
-| Input power | 0.3 V, 5 µA | 157.5 µW at tt | ≤ 100 µW at tt (missed) | schematic | S |
-| Oscillator amplitude at start | 0.25 V input | 0.193 / 0.186 / 0.163 V | ≥ 0.05 V | schematic | S |
-| Restart to 90% amplitude | 0.3 V input | 28.6 / 34.1 / 31.3 ns | ≤ 300 ns | schematic | S |
-| Input energy per coulomb delivered | whole bursts, 0.3 V, `osc_restart` | 16.1 V at tt | ≤ 12 V at tt (missed) | schematic | S |
-| Stopped input current | 20 µs after the last burst | 0.04 / 0.00 / 3.75 µA | ≤ 5 µA | schematic | S |
+| Time to regulation | 0.3 V step, worst of 1 and 5 µA | 4.86 / 6.31 / 7.08 µs | ≤ 15 µs | schematic | S |
+| Time to regulation from 0.25 V | 5 µA | 7.33 / 11.31 µs / none (VOUT 1.287 to 1.362 V over the last 2 µs of 24 µs) | ≤ 15 µs (missed at ff_hot) | schematic | S |
+| Lowest VOUT in regulation | worst of 1 and 5 µA | 1.419 / 1.424 / 1.415 V | ≥ 1.40 V | schematic | S |
+| Highest VOUT in regulation | worst of 1 and 5 µA | 1.538 / 1.477 / 1.544 V | ≤ 1.70 V | schematic | S |
+| Mean VOUT in regulation | lowest of 1 and 5 µA | 1.479 / 1.452 / 1.481 V | 1.40 to 1.70 V | schematic | S |
+| Largest voltage across a device | cold start and regulation | 1.803 / 1.749 / 1.783 V | ≤ 1.95 V | schematic | S |
+| Largest voltage across a device | 0.35 V input, 1 µA | 1.856 / 1.839 / – V | ≤ 1.95 V | schematic | S |
+| Largest voltage across a device | clock stalled high, then low | 1.806 / 1.731 / 1.784 V | ≤ 1.95 V | schematic | S |
+| Input power | 0.3 V, 5 µA | 122.5 µW at tt | ≤ 100 µW at tt (missed) | schematic | S |
+| Input current in the trim search | mean, worst of 1 and 5 µA at 0.3 V | 0.07 / −0.02 / 0.69 µA, and 0.58 µA at ff_hot from 0.35 V | ≤ 5 µA | schematic | S |
+| Tank swing in the trim search | largest, same runs | 0.00 / 0.02 / 0.00 mV, and 0.00 mV at ff_hot from 0.35 V | ≤ 10 mV | schematic | S |
+| Oscillator amplitude at start | 0.25 V input, single-ended primary amplitude (the differential swing is twice this) | 0.192 / 0.186 / 0.163 V | ≥ 0.05 V | schematic | S |
+| Restart to 90% amplitude | 0.3 V input | 19.6 / 23.8 / 36.4 ns | ≤ 300 ns | schematic | S |
+| Input energy per coulomb delivered | whole bursts, 0.3 V, `osc_restart` | 14.32 V at tt | ≤ 12 V at tt (missed) | schematic | S |
+| Stopped input current | 20 µs after the last burst | 0.08 / 0.00 / 1.91 µA | ≤ 5 µA | schematic | S |
 | Footer gate pulses shorter than half a burst | regulation, both loads | 0 / 0 / 0 | 0 | schematic | S |
 | Offset before trim | 30 samples, largest | 19.5 / 19.0 / 19.5 mV | | extracted | S |
 | Offset after trim | 30 samples, largest | 3.48 / 2.07 / 3.56 mV | ≤ 4 mV | extracted | S, C |
 | Trim step at vreg | 30 samples | 1.60 to 1.97 / 1.46 to 1.72 / 1.78 to 2.17 mV | | extracted | L |
 | Comparator input-referred noise | frozen at its balanced point, band 1/(2 t_int) | 328 / 444 / 359 µV rms | | extracted, estimate | N |
 | Divider noise at FB | same band | 37 / 34 / 43 µV rms | | schematic, estimate | N |
-| Power-good rising trip | slow ramp | 1.264 / 1.328 / 1.177 V | 1.10 to 1.40 V | schematic | S |
-| Power-good hysteresis | slow ramp | 186 / 203 / 158 mV | ≥ 10 mV | schematic | S |
-| Power-good output below the trip | VOUT rising | 0.043 / 0.059 / 0.022 V | ≤ 0.20 V | schematic | S |
-| Power-good delay | 1.1 V/µs ramp | 56.5 / 45.6 / 75.4 ns | ≤ 100 ns | schematic | S |
+| Power-good rising trip | slow ramp, PG loaded by `osc`, `ctl` and the logic | 1.266 / 1.331 / 1.179 V | 1.10 to 1.40 V | schematic | S |
+| Power-good falling trip | same ramp | 1.074 / 1.122 / 1.014 V | | schematic | S |
+| Power-good hysteresis | same ramp | 192 / 209 / 165 mV | ≥ 10 mV | schematic | S |
+| Power-good output below the trip | VOUT rising | 0.065 / 0.088 / 0.040 V | ≤ 0.20 V | schematic | S |
+| Power-good delay | 1.1 V/µs ramp | 75.3 / 62.7 / 97.4 ns | ≤ 100 ns | schematic | S |
 | Divider current | VOUT 1.70 V | 128 / 112 / 151 nA | ≤ 200 nA | schematic | S |
-| Time to regulation, model | corner's own input, 5 µA | 5.45 / 11.44 / 5.19 µs (transistors 5.60 / 11.33 / 5.11 µs) | | model | S |
-| Model against transistors | time to regulation, same corner and run | 2.59 / 0.96 / 1.62 % | ≤ 20 % | model, schematic | S |
-| VOUT band of the model | cold start at 5 µA, 3 µs after calibration to 50 µs | 1.444 to 1.552 / 1.440 to 1.484 / 1.435 to 1.534 V | 1.40 to 1.70 V | model | S |
+| Time to regulation, model | corner's own input, 5 µA | 4.50 / 10.73 / 4.46 µs (transistors 4.86 / 11.31 / 5.08 µs) | | model | S |
+| Model against transistors | time to regulation, same corner and run | 7.54 / 5.17 / 12.25 % | ≤ 20 % | model, schematic | S |
+| VOUT band of the model | cold start at 5 µA, 3 µs after calibration to 50 µs | 1.448 to 1.578 / 1.441 to 1.506 / 1.439 to 1.593 V | 1.40 to 1.70 V | model | S |
 | Calibration logic, failed checks | self-checking bench, 78 offsets | 0 | 0 | logic | S |
 | Calibration logic, unknown outputs after reset | Icarus reset test | 0 | 0 | logic | S |
 | Routed calibration logic, setup and hold slack | slow and fast Liberty, 5 % derate | 194.76 / 0.110 ns | ≥ 0 | routed | S |
@@ -101,7 +104,7 @@ The corners are tt (0.30 V, 27 °C), ss_cold (0.25 V, 0 °C, high resistance and
 
 Runs:
 
-- S: the whole `signoff run signoff/weirboost.toml` that `.ci/run` made in a fresh clone at commit c03ed44, kept in `runs/signoff/`.
+- S: the whole `signoff run signoff/weirboost.toml` that `.ci/run` made on 2026-12-25 in a fresh clone at commit 94df421, kept in `runs/signoff/`. The falling trip is printed by the `pg` bench of that run and is in its log only.
 - C: the whole `signoff run signoff/cmp.toml` of the same `.ci/run`, on the drawn core alone, which ends in SIGNOFF PASS.
 - L: `signoff sim signoff/cmp.toml cmp_trim --corner C --samples 30` on the extracted core (*Comparator core layout*, section Checks).
 - N: `make noise` (*Noise*).
@@ -128,14 +131,14 @@ The input power is split item by item in every top run, and *Input power budget*
 
 | Item | Input power |
 |---|---|
-| Steady bursts | 143.3 µW |
-| Burst starts | 13.9 µW |
+| Steady bursts | 116.9 µW |
+| Burst starts | 5.8 µW |
 | Runts | 0 µW |
-| Stopped tank | −0.05 µW |
-| Sum | 157.1 µW (input_power 157.5 µW) |
-| Share paid for the footer gate charge | 27.4 µW |
+| Stopped tank | −0.02 µW |
+| Sum | 122.6 µW (input_power 122.5 µW) |
+| Share paid for the burst footer's gate charge | 4.3 µW |
 
-The steady bursts cost about 13.4 V of input energy per coulomb of pump output, so every microampere drawn from VOUT costs about 13 µW at the input. The drawn comparator takes about 1.3 µA from VOUT at tt, and the footer gate takes about 7.9 pC a burst.
+The steady bursts cost about 13.6 V of input energy per coulomb of pump output, so every microampere drawn from VOUT costs about 13.6 µW at the input. The IP takes 2.0 µA from VOUT at tt, of which the drawn comparator takes 1.13 µA, and the burst footer's gate takes 1.26 pC a burst. The calibration logic is co-simulated through d_cosim and draws no supply current from VOUT, so its own current is in none of these figures.
 
 ## Noise
 
@@ -143,21 +146,21 @@ ngspice has no periodic noise analysis, so the comparator's noise is only an est
 
 ## What is not met
 
-The input power misses its row at tt. The steady bursts alone cost more than 100 µW at the present 13.4 V per coulomb, the footer gate charge is five times its design budget, and the comparator's current from VOUT is above its share. Start-up from 0.25 V is not reached on fast silicon at 70 °C, so the circuit starts from the bottom of the input range only on typical and slow silicon. There the free run draws about 11.5 mA, the tank swings too little, VOUT is still near 1.2 V after 46 µs, and three changes to the start-up path did not fix it. Each of these stands in `signoff/pending`, and *Attempts at missed limits* records what was tried.
+The input power misses its row at tt. The steady bursts alone cost more than 100 µW at the present 13.6 V per coulomb, and the IP's own current from VOUT (2.0 µA) is twice its budget, most of it in the comparator. Start-up from 0.25 V is not reached within the 24 µs start run on fast silicon at 70 °C, so the circuit starts from the bottom of the input range in time only on typical and slow silicon. At ff_hot the pump delivers 58 µA at VOUT = 1.45 V against 150 µA, VOUT recovers at about 27 mV/µs after the search and is still between 1.287 and 1.362 V over the last 2 µs, and the same deck taken to 40 µs regulates at 25.31 µs. The trim range of the extracted core is 22 to 26 mV at ss_cold, against the specification's range of about ±45 mV. Each of these stands in `signoff/pending`, and *Attempts at missed limits* records what was tried.
 
 ## Curves
 
 ![Cold start at tt with a 5 µA load: input current, VOUT, PG, CAL and BELOW](cold_start_tt.png)
 
-The cold start comes from `make sim` (top run at tt, schematic).
+The cold start comes from the top run at tt, 0.3 V and 5 µA of run S (`make sim` repeats it, schematic). The oscillator stays stopped from the power-good trip at 1.75 µs to the end of the search at 4.25 µs.
 
 ![Three burst periods in regulation at tt, 0.3 V and 5 µA: VOUT, FG, CLK and input current](burst_tt.png)
 
-The burst record comes from the top run at tt with 5 µA (`make burst-plot`, schematic), which regulates at 5.595 µs. Each burst lasts about 142 ns.
+The burst record comes from the same top run of run S (`make burst-plot`, schematic), which regulates at 4.86 µs. Each burst lasts about 116 ns.
 
 ![Load and input steps in the real-number model at tt](model_load_step.png)
 
-The load and input steps come from the tt record of `make records` (model).
+The load and input steps come from the tt record of `make records` at commit 4749e0c (model), made before the split footer.
 
 ![Offset before and after trim over 30 mismatch samples at each corner](offset_trim.png)
 

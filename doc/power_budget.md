@@ -23,47 +23,47 @@ The energy of the bursts is also shared by the charge it delivers. The pump outp
 
 ## Result at tt
 
-The present circuit has the split footer: the native start footer held at NEG after the free run, and an lvt burst footer whose gate `ctl` drives from VOUT. Its figures come from `signoff sim signoff/weirboost.toml top --corner tt --at vdd=0.3 --at iload=5u` on the sources of the commit that added this table (drawn comparator core from its extracted netlist, every other block schematic). The circuit before it, with one native footer cycled from NEG to VH at every burst, is given beside it from the whole `signoff run` that `.ci/run` made at commit c03ed44.
+The present circuit has the split footer: the native start footer held at NEG after the free run, and an lvt burst footer whose gate `ctl` drives from VOUT. Its figures come from the top run at tt, 0.3 V and 5 uA of the whole `signoff run` that `.ci/run` made at commit 94df421 and that `runs/signoff/` keeps (drawn comparator core from its extracted netlist, every other block schematic). The circuit with one native footer, cycled from NEG to VH at every burst, is given beside it from the whole `signoff run` at commit c03ed44.
 
-| Item | Split footer | Commit c03ed44 |
+| Item | Present circuit | Commit c03ed44 |
 |---|---|---|
-| Steady burst | 118.8 uW | 143.3 uW |
-| Burst start | 5.9 uW | 13.9 uW |
+| Steady burst | 116.9 uW | 143.3 uW |
+| Burst start | 5.8 uW | 13.9 uW |
 | Runts | 0 uW (no runt) | 0 uW (no runt) |
-| Stopped tank | -0.05 uW | -0.05 uW |
-| Sum | 124.6 uW | 157.1 uW |
-| `input_power` (`pin_avg_uw`) | 124.1 uW | 157.5 uW |
+| Stopped tank | -0.02 uW | -0.05 uW |
+| Sum | 122.6 uW | 157.1 uW |
+| `input_power` (`pin_avg_uw`) | 122.5 uW | 157.5 uW |
 
-| Share of the burst energy | Split footer | Commit c03ed44 |
+| Share of the burst energy | Present circuit | Commit c03ed44 |
 |---|---|---|
-| Footer gate charge | 4.4 uW (1.26 pC a burst) | 27.4 uW (7.9 pC a burst) |
-| VOUT-side load | 120.3 uW | 129.8 uW |
+| Footer gate charge | 4.3 uW (1.26 pC a burst) | 27.4 uW (7.9 pC a burst) |
+| VOUT-side load | 118.4 uW | 129.8 uW |
 
-The bursts cost 13.6 V of input energy per coulomb of pump output (13.4 V before). The sum agrees with `input_power` within 0.4 %. The VOUT-side load fell by 9.5 uW because `ctl` no longer recharges its CLKD capacitor at every clock and its clock buffer is smaller. The `input_power` row is judged at tt only.
+The bursts cost 13.6 V of input energy per coulomb of pump output (13.4 V with one native footer). The sum agrees with `input_power` within 0.1 %. The `input_power` row is judged at tt only.
 
 ## VOUT current by block
 
-Each block's VOUT pin is fed through its own zero-volt probe in `weirboost`, and `measure/top.py` prints the mean current of each (`iv_*_ua`) over the same whole burst periods, with its share of the burst energy (`pb_*_uw`, the current times the energy per coulomb). The ctl figure holds the burst footer's gate charge, and `ctl_own` is ctl without it. VH is the diode-fed rail of the FGS shifter inside ctl. The calsw figure holds the inverter that reads CAL, and the inverters that read the trim code sit inside cmp. The calibration logic itself runs in Icarus through d_cosim and draws no supply current from VOUT, so its own current is in none of these figures, nor in the input power. The table gives the three corners at 0.3 V and 5 uA from the same command, with `--corner` set to each.
+Each block's VOUT pin is fed through its own zero-volt probe in `weirboost`, and `measure/top.py` prints the mean current of each (`iv_*_ua`) over the same whole burst periods, with its share of the burst energy (`pb_*_uw`, the current times the energy per coulomb). The ctl figure holds the burst footer's gate charge, and `ctl_own` is ctl without it. VH is the diode-fed rail of the FGS shifter inside ctl. The calsw figure holds the inverter that reads CAL, and the inverters that read the trim code sit inside cmp. The calibration logic itself runs in Icarus through d_cosim and draws no supply current from VOUT, so its own current is in none of these figures, nor in the input power. The table gives the three corners at 0.3 V and 5 uA from the top runs of the same whole run.
 
 | Block | Budget at tt | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cmp | 0.5 uA | 1.136 uA | 1.071 uA | 1.537 uA |
-| ctl without the footer gate | 0.25 uA | 0.432 uA | 0.381 uA | 3.087 uA |
-| footer gate charge (inside ctl) | 1.5 pC a burst | 0.322 uA (1.26 pC) | 0.318 uA (1.15 pC) | 1.084 uA (1.36 pC) |
-| of ctl, the VH rail | | 0.041 uA | 0.037 uA | 0.326 uA |
-| pgd | 0.15 uA | 0.266 uA | 0.138 uA | 0.800 uA |
+| cmp | 0.5 uA | 1.132 uA | 1.072 uA | 1.549 uA |
+| ctl without the footer gate | 0.25 uA | 0.417 uA | 0.381 uA | 2.606 uA |
+| footer gate charge (inside ctl) | 1.5 pC a burst | 0.316 uA (1.26 pC) | 0.319 uA (1.16 pC) | 1.020 uA (1.36 pC) |
+| of ctl, the VH rail | | 0.027 uA | 0.037 uA | 0.322 uA |
+| pgd | 0.15 uA | 0.142 uA | 0.124 uA | 0.166 uA |
 | calsw and the CAL inverter | 0.1 uA | 0.00002 uA | 0.00001 uA | 0.0012 uA |
 | nbias | | 0 uA | 0 uA | 0 uA |
-| IP in all (every block but the divider) | 1.0 uA | 2.156 uA | 1.908 uA | 6.510 uA |
+| IP in all (every block but the divider) | 1.0 uA | 2.007 uA | 1.895 uA | 5.342 uA |
 | vdiv | 0.17 uA | 0.112 uA | 0.097 uA | 0.130 uA |
-| input power | 100 uW | 124.1 uW | 107.3 uW | 504.9 uW |
+| input power | 100 uW | 122.5 uW | 107.6 uW | 467.5 uW |
 
-The comparator is the largest internal item at every corner, and its current is not yet cut. The power-good detector's probe holds the detector and what PG feeds into `osc` and `ctl`. PG feeds only nanoamperes into the PGH network of `osc`, because the natives that empty PGH sit below their source while PG is high, so the probe reads 0.142 uA at tt and 0.17 uA at ff_hot (top run, and the loaded `pg` bench, both schematic). At ff_hot `ctl` leaks 3 uA through its lvt logic and footer drivers and through the clock buffer's first PMOS, whose gate sees a 1.5 V clock under a 1.7 V VOUT. The rows `ip_current`, `cmp_current`, `ctl_loop_current`, `pgd_current` and `logic_current` hold the budget at tt, and the missed ones stand in `signoff/pending`.
+The comparator is the largest internal item at every corner, and its current is not yet cut. The power-good detector's probe holds the detector and what PG feeds into `osc` and `ctl`. PG feeds only nanoamperes into the PGH network of `osc`, because the natives that empty PGH sit below their source while PG is high, so the probe reads 0.142 uA at tt and 0.166 uA at ff_hot. At ff_hot `ctl` leaks 2.6 uA through its lvt logic and footer drivers and through the clock buffer's first PMOS, whose gate sees a 1.5 V clock under a 1.7 V VOUT. The rows `ip_current`, `cmp_current`, `ctl_loop_current`, `pgd_current` and `logic_current` hold the budget at tt, and the missed ones stand in `signoff/pending`.
 
 ## Reading the budget
 
-The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.6 V per coulomb, the VOUT-side load alone (about 8.9 uA) costs 120 uW. With the internal current at its 1.0 uA budget the load would be about 7.7 uA, still 105 uW at 13.6 V, so the burst energy must also fall towards 12 V per coulomb. The design review puts the floor near 10.3 V per coulomb with the present pair.
+The steady burst is the largest item, and the specification's 100 uW cannot be reached without lowering it. At 13.6 V per coulomb, the VOUT-side load alone (about 8.7 uA) costs 118 uW. With the internal current at its 1.0 uA budget the load would be about 7.7 uA, still 105 uW at 13.6 V, so the burst energy must also fall towards 12 V per coulomb. The design review puts the floor near 10.3 V per coulomb with the present pair.
 
-The footer gate charge is now a small item. The burst footer has about 1 pF of gate, and it takes 1.19 to 1.48 pC a burst from VOUT over the corners at 0.30 V (`signoff sim signoff/weirboost.toml osc_restart --corner C -j 1`), against the design's 1.5 pC.
+The footer gate charge is now a small item. The burst footer has about 1 pF of gate, and it takes 1.19 to 1.46 pC a burst from VOUT over the corners at 0.30 V (`osc_restart` of the same whole run), against the design's 1.5 pC.
 
 The stopped tank and the runts no longer count. Before NEG was held over the gaps, the stopped tank took 14.3 uW of 145.6 uW, and before each burst started on the decision of its own clock edge, the first whole circuit spent 240.7 uW.
