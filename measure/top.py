@@ -150,12 +150,17 @@ def power_budget(time, power, pump, gate_charge, pulses, start, end):
     return items
 
 
-def pg_overshoot(time, vout, pg, high=LOGIC_HIGH, span=OVERSHOOT_SPAN):
-    """Rise of VOUT over its level at the first PG edge, within span after it: the free run's overshoot."""
+def pg_edge(pg, high=LOGIC_HIGH):
+    """Index of the first sample at which PG is high."""
     risen = np.flatnonzero(pg > high)
     if risen.size == 0:
         raise MeasureError("PG never rises")
-    edge = risen[0]
+    return int(risen[0])
+
+
+def pg_overshoot(time, vout, pg, high=LOGIC_HIGH, span=OVERSHOOT_SPAN):
+    """Rise of VOUT over its level at the first PG edge, within span after it: the free run's overshoot."""
+    edge = pg_edge(pg, high)
     after = (time >= time[edge]) & (time <= time[edge] + span)
     return float(vout[after].max() - vout[edge])
 
@@ -163,10 +168,7 @@ def pg_overshoot(time, vout, pg, high=LOGIC_HIGH, span=OVERSHOOT_SPAN):
 def search_window(time, pg, done, high=LOGIC_HIGH, ring_down=SEARCH_RING_DOWN):
     """From ring_down after the first PG edge to the first DONE edge after it: the trim search,
     in which the oscillator must stay stopped."""
-    risen = np.flatnonzero(pg > high)
-    if risen.size == 0:
-        raise MeasureError("PG never rises")
-    edge = time[risen[0]]
+    edge = time[pg_edge(pg, high)]
     finished = np.flatnonzero((done > high) & (time > edge))
     if finished.size == 0:
         raise MeasureError("DONE never rises after the PG edge")
